@@ -1,0 +1,18 @@
+.subckt illum_sense RBL LAT LAT_N SO DOUT VDD VSS
+XP1 SO RBL VDD VDD sg13_lv_pmos w=1.20u l=0.50u as=0.360p ad=0.360p ps=3.00u pd=3.00u
+XN10 SO RBL VSS VSS sg13_lv_nmos w=0.15u l=0.13u as=0.045p ad=0.045p ps=0.90u pd=0.90u
+XTN0 SO LAT TNM1 VSS sg13_lv_nmos w=0.15u l=0.13u as=0.045p ad=0.045p ps=0.90u pd=0.90u
+XTN1 TNM1 LAT X VSS sg13_lv_nmos w=0.15u l=0.13u as=0.045p ad=0.045p ps=0.90u pd=0.90u
+XTP SO LAT_N X VDD sg13_lv_pmos w=0.30u l=0.35u as=0.090p ad=0.090p ps=1.20u pd=1.20u
+XLP Y X VDD VDD sg13_lv_pmos w=0.15u l=1.00u as=0.045p ad=0.045p ps=0.90u pd=0.90u
+XLN0 Y X LNM1 VSS sg13_lv_nmos w=0.15u l=0.13u as=0.045p ad=0.045p ps=0.90u pd=0.90u
+XLN1 LNM1 X VSS VSS sg13_lv_nmos w=0.15u l=0.13u as=0.045p ad=0.045p ps=0.90u pd=0.90u
+XFP1 FP Y VDD VDD sg13_lv_pmos w=0.15u l=1.00u as=0.045p ad=0.045p ps=0.90u pd=0.90u
+XFP2 X LAT FP VDD sg13_lv_pmos w=0.15u l=1.00u as=0.045p ad=0.045p ps=0.90u pd=0.90u
+XFC X LAT_N FN VSS sg13_lv_nmos w=0.15u l=0.13u as=0.045p ad=0.045p ps=0.90u pd=0.90u
+XFD0 FN Y FDM1 VSS sg13_lv_nmos w=0.15u l=0.13u as=0.045p ad=0.045p ps=0.90u pd=0.90u
+XFD1 FDM1 Y VSS VSS sg13_lv_nmos w=0.15u l=0.13u as=0.045p ad=0.045p ps=0.90u pd=0.90u
+XOP DOUT X VDD VDD sg13_lv_pmos w=0.30u l=1.00u as=0.090p ad=0.090p ps=1.20u pd=1.20u
+XON0 DOUT X ONM1 VSS sg13_lv_nmos w=0.80u l=0.13u as=0.240p ad=0.240p ps=2.20u pd=2.20u
+XON1 ONM1 X VSS VSS sg13_lv_nmos w=0.80u l=0.13u as=0.240p ad=0.240p ps=2.20u pd=2.20u
+.ends illum_sense
