@@ -122,7 +122,9 @@ def deck():
             out.append(f"let level = v(xp_{value}_service.{node})")
             out.append(f"echo \"service_{value}_{node}_v = $&level\"")
     out.append("reset")
-    out.append(f"tran 20p {WINDOW_NS + STRIKE_NS:g}n")
+    # Steps are limited to 1 ns over the long window; the source edge sets
+    # the fine steps around the strike.
+    out.append(f"tran 1n {WINDOW_NS + STRIKE_NS:g}n")
     out.append(f"meas tran supply find v(vdd) at={STRIKE_NS / 2:g}n")
     out.append("let band = 0.1 * supply")
     out.append("let upsets = 0")

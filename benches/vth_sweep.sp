@@ -5,7 +5,8 @@
 * Threshold is the gate voltage at a drain current of 100 nA x W/L with
 * |VDS| = VDD. vthb is the NMOS threshold with 0.3 V from source to bulk,
 * as N6 and N7 see it while they pull A and B up. Off-current is that of
-* one device of W = 0.3 um at VGS = 0 and |VDS| = VDD.
+* one device of W = 0.3 um at VGS = 0 and |VDS| = VDD. The gate sweep starts
+* below 0 V because long NMOS at fast_hot conducts 100 nA x W/L at VGS = 0.
 
 .param l_dev = 0.13u
 .param w_dev = 0.3u
@@ -35,7 +36,7 @@ set lengths = ( 0.13 0.18 0.25 0.35 0.5 0.75 1 2 5 10 )
 foreach len $lengths
   alterparam l_dev = {$len}u
   reset
-  dc vgate 0 1.32 1m
+  dc vgate -0.4 1.32 1m
   let icrit = 100n*0.3/$len
   let in = i(vdn)
   let ib = i(vdb)

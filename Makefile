@@ -1,0 +1,58 @@
+# ---------------------------------------------------------------------------
+# Makefile                 Illum netlists, decks, tests and sign-off
+# ---------------------------------------------------------------------------
+
+PYTHON  ?= python3
+SIGNOFF ?= signoff
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+NETLISTS := netlists/illum_column.spice netlists/illum_rf16x16.spice
+DECKS    := benches/macro.sp benches/read.sp benches/write.sp benches/energy.sp \
+            benches/column.sp
+STRIKE   := benches/strike.sp
+
+.PHONY: all sim test pytest signoff vth clean
+
+all: $(NETLISTS) $(DECKS) $(STRIKE)
+
+# ---------------------------------------------------------------------------
+# Generated netlists and decks
+# ---------------------------------------------------------------------------
+$(NETLISTS) &: netlists/generate.py
+	$(PYTHON) netlists/generate.py
+
+$(DECKS) &: benches/generate.py
+	$(PYTHON) benches/generate.py
+
+$(STRIKE): benches/strike_deck.py
+	$(PYTHON) benches/strike_deck.py
+
+# ---------------------------------------------------------------------------
+# Macro at typical, with what was written and read
+# ---------------------------------------------------------------------------
+sim: all
+	$(SIGNOFF) sim signoff/illum.toml macro --corner typical
+	grep -E '^cycle ' build/signoff/illum.sim.macro/spec/macro/typical/run.log
+
+# ---------------------------------------------------------------------------
+# Tests and the whole sign-off
+# ---------------------------------------------------------------------------
+test: all pytest signoff
+
+pytest:
+	$(PYTHON) -m pytest tests -q
+
+signoff: all
+	@test -n "$(CONFIGS)" || { echo "no configuration in signoff/"; exit 1; }
+	cat signoff/pending
+	for config in $(CONFIGS); do $(SIGNOFF) run $$config || exit 1; done
+
+# ---------------------------------------------------------------------------
+# Threshold and off-current sweep
+# ---------------------------------------------------------------------------
+vth:
+	$(SIGNOFF) sim signoff/illum.toml vth_sweep --corner slow_cold
+	$(SIGNOFF) sim signoff/illum.toml vth_sweep --corner fast_hot
+
+clean:
+	rm -rf build
