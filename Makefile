@@ -10,10 +10,12 @@ NETLISTS := netlists/illum_column.spice netlists/illum_rf16x16.spice
 DECKS    := benches/macro.sp benches/read.sp benches/write.sp benches/energy.sp \
             benches/column.sp
 STRIKE   := benches/strike.sp
+KEEPER   := benches/keeper.sp
+LEAKAGE  := benches/leakage.sp
 
 .PHONY: all sim test pytest signoff vth clean
 
-all: $(NETLISTS) $(DECKS) $(STRIKE)
+all: $(NETLISTS) $(DECKS) $(STRIKE) $(KEEPER) $(LEAKAGE)
 
 # ---------------------------------------------------------------------------
 # Generated netlists and decks
@@ -26,6 +28,12 @@ $(DECKS) &: benches/generate.py
 
 $(STRIKE): benches/strike_deck.py
 	$(PYTHON) benches/strike_deck.py
+
+$(KEEPER): benches/keeper_deck.py
+	$(PYTHON) benches/keeper_deck.py
+
+$(LEAKAGE): benches/leakage_deck.py
+	$(PYTHON) benches/leakage_deck.py
 
 # ---------------------------------------------------------------------------
 # Macro at typical, with what was written and read
