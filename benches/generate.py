@@ -16,7 +16,8 @@ WORDS = 16
 BITS = 16
 FAR = 15
 
-START_NS = 40.0
+RAMP_START_NS = 40.0
+START_NS = 10.0
 EDGE_PS = 100.0
 SOURCE_OHM = 1000
 DOUT_LOAD_FF = 30
@@ -119,9 +120,10 @@ def header(name, title, note):
 
 def body(sequence, ramp):
     count = len(sequence)
+    start = RAMP_START_NS if ramp else START_NS
     out = ["* The cycle is 20 ns below 1 V and 10 ns above, with a half-cycle high.",
            ".param period={vdd < 1.0 ? 20n : 10n}",
-           f".param start={START_NS}n",
+           f".param start={start}n",
            f".param stop={{start+{count + 1}*period}}", ""]
     out += [RULE, "* Supply", RULE]
     if ramp:
@@ -153,21 +155,23 @@ def body(sequence, ramp):
     return out
 
 
-def control_start(saves, step):
+def control_start(saves, step, ramp=False):
     """The step also bounds the largest time step, so it is the accuracy."""
+    start = RAMP_START_NS if ramp else START_NS
     return [RULE, "* Run and checks", RULE,
             f".tran {step} {{stop}}",
             ".control",
             "save " + " ".join(saves),
             "run",
             "let supply = v(ref)[0]",
+            f"let start = {start}n",
             "let period = 10n + 10n * (supply lt 1.0)",
             "let high = 0.9 * supply",
             "let low = 0.1 * supply"]
 
 
 def at(number, fraction):
-    return f"{START_NS}n + ({number} + {fraction}) * period"
+    return f"start + ({number} + {fraction}) * period"
 
 
 def sample(vector, node, number, fraction):
@@ -232,7 +236,7 @@ def macro():
     out = header("macro", "Checkerboard and inverse through the macro",
                  ["* Starts from a supply ramp, with every cell in its power-up state."])
     out += body(sequence, ramp=True)
-    out += control_start([f"v(dout{b})" for b in range(BITS)] + ["v(ref)"], "200p")
+    out += control_start([f"v(dout{b})" for b in range(BITS)] + ["v(ref)"], "200p", ramp=True)
     out += ["let errors = 0", "let checks = 0"]
     out += level_checks([c for c in checks if not c[3].startswith("held")], "DOUT")
     out += ["let read_errors = errors", "let errors = 0"]
@@ -403,7 +407,7 @@ def column():
     out += [state_ic(word, FAR, 0) for word in range(WORDS)]
     out += [state_ic(FAR, bit, 0) for bit in range(BITS - 1)]
     out.append("")
-    out += control_start(["v(dout15)", f"v({far}.q)", f"v({so})", "v(ref)"], "100p")
+    out += control_start(["v(dout15)", f"v({far}.q)", f"v({so})", "v(ref)"], "200p")
     out += ["let errors = 0", "let checks = 0"]
     out += level_checks([(1, f"{far}.q", 1, "write 1"), (2, f"{far}.q", 1, "hold 1"),
                          (3, "dout15", 1, "read 1"), (4, f"{far}.q", 0, "write 0"),
