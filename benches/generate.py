@@ -158,8 +158,12 @@ def body(sequence, ramp):
 def control_start(saves, step, ramp=False):
     """The step also bounds the largest time step, so it is the accuracy."""
     start = RAMP_START_NS if ramp else START_NS
+    # The operating point of the whole macro takes minutes at slow_cold, so
+    # the decks that load stored data start from it with the periphery at 0 V
+    # and let the first idle cycle settle it.
+    initial = "" if ramp else " uic"
     return [RULE, "* Run and checks", RULE,
-            f".tran {step} {{stop}}",
+            f".tran {step} {{stop}}{initial}",
             ".control",
             "save " + " ".join(saves),
             "run",
@@ -293,31 +297,36 @@ def read():
 # ---------------------------------------------------------------------------
 
 def write():
+    """Word 15 is written twice. Its far cell (column 15) takes 1 over 0 and
+    then 0, and its neighbour in column 14 takes 0 over 1 and then 1, so the
+    write of 0 is timed on a cell that held 1 whatever the write of 1 did."""
     far = cell_path(FAR, FAR)
-    ones = [1] * BITS
-    zeros = [0] * BITS
-    sequence = [cycle(), cycle(write=(FAR, ones)), cycle(write=(FAR, zeros)), cycle(), cycle()]
+    near = cell_path(FAR, FAR - 1)
+    first = [b % 2 for b in range(BITS)]
+    second = [1 - d for d in first]
+    sequence = [cycle(), cycle(write=(FAR, first)), cycle(write=(FAR, second)), cycle(),
+                cycle()]
     out = header("write", "Write time of the far cell",
                  ["* Write time runs from WWL15 50% to Q within 10% of its final level."])
     out += body(sequence, ramp=False)
     out += [RULE, "* Stored data", RULE]
     out += [state_ic(word, FAR, 0) for word in range(WORDS)]
-    out += [state_ic(FAR, bit, 0) for bit in range(BITS - 1)]
+    out += [state_ic(FAR, bit, 1 - first[bit]) for bit in range(BITS - 1)]
     out.append("")
     out += control_start(["v(xmacro.wwl15)", f"v({far}.q)", f"v({far}.qb1)", f"v({far}.qb2)",
-                          f"v({far}.a)", f"v({far}.b)", "v(xmacro.wbl15)", "v(ref)"], "50p")
+                          f"v({far}.a)", f"v({far}.b)", f"v({near}.q)", "v(xmacro.wbl15)",
+                          "v(ref)"], "50p")
     out += ["let half = 0.5 * supply",
-            f"let t_one = {at(1, 0)}",
-            f"let t_zero = {at(2, 0)}",
-            f"let t_idle = {at(3, 0)}",
+            f"let t_first = {at(1, 0)}",
+            f"let t_second = {at(2, 0)}",
             # A write that never settles is given the rest of its cycle.
             "let window = 0.75 * period",
             "let rise_t = window",
             "let fall_t = window",
-            f"meas tran rise_t trig v(xmacro.wwl15) val=$&half td=$&t_one rise=1"
-            f" targ v({far}.q) val=$&high td=$&t_one rise=1",
-            f"meas tran fall_t trig v(xmacro.wwl15) val=$&half td=$&t_zero rise=1"
-            f" targ v({far}.q) val=$&low td=$&t_zero fall=1",
+            f"meas tran rise_t trig v(xmacro.wwl15) val=$&half td=$&t_first rise=1"
+            f" targ v({far}.q) val=$&high td=$&t_first rise=1",
+            f"meas tran fall_t trig v(xmacro.wwl15) val=$&half td=$&t_first rise=1"
+            f" targ v({near}.q) val=$&low td=$&t_first fall=1",
             "if rise_t > window",
             "  let rise_t = window",
             "end",
@@ -331,12 +340,12 @@ def write():
             "  let write_ns = write0_ns",
             "end",
             "let peak_b = 0",
-            f"meas tran peak_b max v({far}.b) from=$&t_one to=$&t_zero",
+            f"meas tran peak_b max v({far}.b) from=$&t_first to=$&t_second",
             "let qb_fall = window",
-            f"meas tran qb_fall trig v({far}.qb1) val=$&high td=$&t_one fall=1"
-            f" targ v({far}.qb1) val=$&low td=$&t_one fall=1",
+            f"meas tran qb_fall trig v({far}.qb1) val=$&high td=$&t_first fall=1"
+            f" targ v({far}.qb1) val=$&low td=$&t_first fall=1",
             "let qb_fall_ns = qb_fall * 1e9"]
-    # Released after the write of 0, the far cell must keep 0 through the idle
+    # Released after its write of 0, the far cell must keep 0 through the idle
     # cycle with A and B low (the write bitline returns only after WWL falls).
     out += sample("q_idle", f"{far}.q", 3, 0.9)
     out += sample("a_idle", f"{far}.a", 3, 0.9)

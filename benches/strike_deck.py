@@ -23,6 +23,7 @@ RISE_PS = 10.0
 FALL_PS = 100.0
 STRIKE_NS = 2.0
 WINDOW_NS = 5000.0
+PACE_STEPS = 120
 # Peak of the double exponential that carries the charge: Q = I (fall - rise)
 PEAK_MA = CHARGE_FC / (FALL_PS - RISE_PS)
 
@@ -60,6 +61,15 @@ def deck():
             "vwen   wen    0 0",
             "vdin   din    0 {vdd}",
             ""]
+
+    # The run's steps are at most 1 ns over its long window. This source
+    # drives only its own resistor, and its corners every 10 ps hold the
+    # step fine over the strike, whose outcome depends on it.
+    corners = [f"{(STRIKE_NS - 0.1) + 0.01 * n:.2f}n {n % 2}" for n in range(PACE_STEPS)]
+    out += [rule, "* Step pacing", rule, "vpace  pace   0 pwl(0 0"]
+    for index in range(0, len(corners), 8):
+        out.append("+ " + " ".join(corners[index:index + 8]))
+    out += ["+ )", "rpace  pace   0 1meg", ""]
 
     out += [rule, "* Precondition cells, solved as operating points", rule,
             "* Written: the write wordline still high on a full-swing write bitline.",
@@ -122,8 +132,6 @@ def deck():
             out.append(f"let level = v(xp_{value}_service.{node})")
             out.append(f"echo \"service_{value}_{node}_v = $&level\"")
     out.append("reset")
-    # Steps are limited to 1 ns over the long window; the source edge sets
-    # the fine steps around the strike.
     out.append(f"tran 1n {WINDOW_NS + STRIKE_NS:g}n")
     out.append(f"meas tran supply find v(vdd) at={STRIKE_NS / 2:g}n")
     out.append("let band = 0.1 * supply")
