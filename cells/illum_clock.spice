@@ -40,7 +40,8 @@ XN5B N5S   LAT   VSS   VSS sg13_lv_nmos w=1.00u l=0.13u as=0.300p ad=0.300p ps=2
 * ---------------------------------------------------------------------------
 * Precharge release
 * ---------------------------------------------------------------------------
-* Four stages after CK, so PRE_N rises after WEN and falls after LAT.
+* Six stages after CK, so PRE_N rises after the write bitlines have moved
+* and falls after LAT.
 XP6  PD1   CK    VDD   VDD sg13_lv_pmos w=0.60u l=0.13u as=0.180p ad=0.180p ps=1.8u pd=1.8u
 XN6A PD1   CK    N6S   VSS sg13_lv_nmos w=0.30u l=0.13u as=0.090p ad=0.090p ps=1.2u pd=1.2u
 XN6B N6S   CK    VSS   VSS sg13_lv_nmos w=0.30u l=0.13u as=0.090p ad=0.090p ps=1.2u pd=1.2u
@@ -48,9 +49,18 @@ XN6B N6S   CK    VSS   VSS sg13_lv_nmos w=0.30u l=0.13u as=0.090p ad=0.090p ps=1
 XP7  PD2   PD1   VDD   VDD sg13_lv_pmos w=0.30u l=0.35u as=0.090p ad=0.090p ps=1.2u pd=1.2u
 XN7  PD2   PD1   VSS   VSS sg13_lv_nmos w=0.30u l=0.13u as=0.090p ad=0.090p ps=1.2u pd=1.2u
 
-XP8  PD3   PD2   VDD   VDD sg13_lv_pmos w=1.00u l=0.13u as=0.300p ad=0.300p ps=2.6u pd=2.6u
-XN8A PD3   PD2   N8S   VSS sg13_lv_nmos w=0.60u l=0.13u as=0.180p ad=0.180p ps=1.8u pd=1.8u
-XN8B N8S   PD2   VSS   VSS sg13_lv_nmos w=0.60u l=0.13u as=0.180p ad=0.180p ps=1.8u pd=1.8u
+* Two more stages, so the release follows the write bitlines, which move
+* three gates after WEN, rather than WEN itself.
+XP7B PE1   PD2   VDD   VDD sg13_lv_pmos w=0.30u l=0.13u as=0.090p ad=0.090p ps=1.2u pd=1.2u
+XN7B PE1   PD2   N7S   VSS sg13_lv_nmos w=0.30u l=0.13u as=0.090p ad=0.090p ps=1.2u pd=1.2u
+XN7C N7S   PD2   VSS   VSS sg13_lv_nmos w=0.30u l=0.13u as=0.090p ad=0.090p ps=1.2u pd=1.2u
+
+XP7C PE2   PE1   VDD   VDD sg13_lv_pmos w=0.30u l=0.35u as=0.090p ad=0.090p ps=1.2u pd=1.2u
+XN7D PE2   PE1   VSS   VSS sg13_lv_nmos w=0.30u l=0.13u as=0.090p ad=0.090p ps=1.2u pd=1.2u
+
+XP8  PD3   PE2   VDD   VDD sg13_lv_pmos w=1.00u l=0.13u as=0.300p ad=0.300p ps=2.6u pd=2.6u
+XN8A PD3   PE2   N8S   VSS sg13_lv_nmos w=0.60u l=0.13u as=0.180p ad=0.180p ps=1.8u pd=1.8u
+XN8B N8S   PE2   VSS   VSS sg13_lv_nmos w=0.60u l=0.13u as=0.180p ad=0.180p ps=1.8u pd=1.8u
 
 XP9  PRE_N PD3   VDD   VDD sg13_lv_pmos w=2.00u l=0.35u as=0.600p ad=0.600p ps=4.6u pd=4.6u
 XN9  PRE_N PD3   VSS   VSS sg13_lv_nmos w=1.00u l=0.13u as=0.300p ad=0.300p ps=2.6u pd=2.6u
