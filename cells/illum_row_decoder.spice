@@ -8,6 +8,8 @@
 * ---------------------------------------------------------------------------
 * Address complements
 * ---------------------------------------------------------------------------
+* Addresses settle while CLK is low, so the predecode is sized for standby
+* leakage, not speed: 0.5 um PMOS and stacked NMOS throughout.
 XPA0     A0B     A0      VDD     VDD  sg13_lv_pmos w=0.30u l=0.50u as=0.090p ad=0.090p ps=1.20u pd=1.20u
 XNA0     A0B     A0      A0S     VSS  sg13_lv_nmos w=0.30u l=0.13u as=0.090p ad=0.090p ps=1.20u pd=1.20u
 XNA0S    A0S     A0      VSS     VSS  sg13_lv_nmos w=0.30u l=0.13u as=0.090p ad=0.090p ps=1.20u pd=1.20u
@@ -90,6 +92,8 @@ XNHI3T   HI3T    HI3B    VSS     VSS  sg13_lv_nmos w=0.30u l=0.13u as=0.090p ad=
 * ---------------------------------------------------------------------------
 * Gated clock
 * ---------------------------------------------------------------------------
+* GCK = CK and EN drives the 16 row gates. Its PMOS sets the wordline
+* rise through them and is 3 um, at 0.18 um to halve its off-current.
 XPCK     GCKB    CK      VDD     VDD  sg13_lv_pmos w=0.60u l=0.13u as=0.180p ad=0.180p ps=1.80u pd=1.80u
 XPEN     GCKB    EN      VDD     VDD  sg13_lv_pmos w=0.60u l=0.13u as=0.180p ad=0.180p ps=1.80u pd=1.80u
 XNCK     GCKB    CK      GCKS    VSS  sg13_lv_nmos w=0.60u l=0.13u as=0.180p ad=0.180p ps=1.80u pd=1.80u
@@ -100,6 +104,10 @@ XNGCK    GCK     GCKB    VSS     VSS  sg13_lv_nmos w=1.20u l=0.13u as=0.360p ad=
 * ---------------------------------------------------------------------------
 * Row gates and wordline drivers
 * ---------------------------------------------------------------------------
+* NAND3 of GCK and the two predecoded lines, with a 2x NMOS for its stack.
+* The driver PMOS at 0.35 um lifts 16 access gates and about 13 fF of wire
+* within the 1.5 ns decode budget at slow_cold; each unselected row leaves it
+* off, so its length keeps the 16 drivers' leakage down.
 XPC0     ROW0B   GCK     VDD     VDD  sg13_lv_pmos w=0.30u l=0.13u as=0.090p ad=0.090p ps=1.20u pd=1.20u
 XPL0     ROW0B   LO0     VDD     VDD  sg13_lv_pmos w=0.30u l=0.13u as=0.090p ad=0.090p ps=1.20u pd=1.20u
 XPH0     ROW0B   HI0     VDD     VDD  sg13_lv_pmos w=0.30u l=0.13u as=0.090p ad=0.090p ps=1.20u pd=1.20u
