@@ -105,9 +105,9 @@ XNGCK    GCK     GCKB    VSS     VSS  sg13_lv_nmos w=1.20u l=0.13u as=0.360p ad=
 * Row gates and wordline drivers
 * ---------------------------------------------------------------------------
 * NAND3 of GCK and the two predecoded lines, with a 2x NMOS for its stack.
-* The driver PMOS at 0.35 um lifts 16 access gates and about 13 fF of wire
-* within the 1.5 ns decode budget at slow_cold; each unselected row leaves it
-* off, so its length keeps the 16 drivers' leakage down.
+* The driver PMOS lifts 16 access gates and about 13 fF of wire. Every
+* unselected row leaves it off, so it is 0.35 um long to keep the leakage
+* of the 16 drivers down.
 XPC0     ROW0B   GCK     VDD     VDD  sg13_lv_pmos w=0.30u l=0.13u as=0.090p ad=0.090p ps=1.20u pd=1.20u
 XPL0     ROW0B   LO0     VDD     VDD  sg13_lv_pmos w=0.30u l=0.13u as=0.090p ad=0.090p ps=1.20u pd=1.20u
 XPH0     ROW0B   HI0     VDD     VDD  sg13_lv_pmos w=0.30u l=0.13u as=0.090p ad=0.090p ps=1.20u pd=1.20u
