@@ -13,7 +13,7 @@ STRIKE   := benches/strike.sp
 KEEPER   := benches/keeper.sp
 LEAKAGE  := benches/leakage.sp
 
-.PHONY: all sim test pytest signoff vth clean
+.PHONY: all sim test pytest signoff vth plots clean
 
 all: $(NETLISTS) $(DECKS) $(STRIKE) $(KEEPER) $(LEAKAGE)
 
@@ -59,8 +59,10 @@ signoff: all
 # Threshold and off-current sweep
 # ---------------------------------------------------------------------------
 vth:
-	$(SIGNOFF) sim signoff/illum.toml vth_sweep --corner slow_cold
-	$(SIGNOFF) sim signoff/illum.toml vth_sweep --corner fast_hot
+	$(SIGNOFF) sim signoff/illum.toml vth_sweep --corner slow_cold,fast_hot -j 1
+
+plots: vth
+	$(PYTHON) doc/plots/threshold_sweep.py
 
 clean:
 	rm -rf build
