@@ -81,11 +81,16 @@ def deck():
             "xp_1_written  vdd    vdd    wl_on  wl_off vdd 0 illum_cell13t",
             "xp_0_service  vdd    vdd    wl_off wl_off vdd 0 illum_cell13t",
             "xp_1_service  bl_low vdd    wl_off wl_off vdd 0 illum_cell13t"]
-    for precondition in PRECONDITIONS:
-        out.append(f".nodeset v(xp_0_{precondition}.q)=0 v(xp_0_{precondition}.qb1)={{vdd}} "
-                   f"v(xp_0_{precondition}.qb2)={{vdd}}")
-        out.append(f".nodeset v(xp_1_{precondition}.q)={{vdd}} v(xp_1_{precondition}.qb1)=0 "
-                   f"v(xp_1_{precondition}.qb2)=0")
+    # Q and both QB nodes are held at the stored value, so each operating
+    # point is that state even where the cell cannot be written at the
+    # corner, and only A and B are solved.
+    for value in VALUES:
+        q, qb = ("{vdd}", "0") if value else ("0", "{vdd}")
+        for precondition in PRECONDITIONS:
+            cell = f"xp_{value}_{precondition}"
+            out.append(f"vhold_{value}_{precondition}_q   {cell}.q   0 {q}")
+            out.append(f"vhold_{value}_{precondition}_qb1 {cell}.qb1 0 {qb}")
+            out.append(f"vhold_{value}_{precondition}_qb2 {cell}.qb2 0 {qb}")
     out.append("")
 
     params = []
