@@ -272,7 +272,8 @@ def read():
     out += [state_ic(word, FAR, stored[word]) for word in range(WORDS)]
     out += [state_ic(FAR, bit, 0) for bit in range(BITS - 1)]
     out.append("")
-    out += control_start(["v(dout15)", "v(xmacro.rwl15)", "v(xmacro.rbl15)", "v(ref)"], "50p")
+    out += control_start(["v(dout15)", "v(xmacro.rwl15)", "v(xmacro.rbl15)", "v(clk)", "v(ref)"],
+                         "50p")
     out += ["let errors = 0", "let checks = 0"]
     out += level_checks([(1, "dout15", 1, "read word 14"), (2, "dout15", 0, "read word 15"),
                          (3, "dout15", 0, "read word 13"), (4, "dout15", 1, "read word 12")],
@@ -287,6 +288,11 @@ def read():
             "if errors > 0",
             "  let access_ns = period * 1e9",
             "end",
+            "let decode = period",
+            "meas tran decode trig v(clk) val=$&half td=$&t_open rise=1"
+            " targ v(xmacro.rwl15) val=$&half td=$&t_open rise=1",
+            "let decode_ns = decode * 1e9",
+            "echo \"decode_ns = $&decode_ns\"",
             "echo \"read_errors = $&errors\"",
             "echo \"access_ns = $&access_ns\""]
     finish(out, HERE / "read.sp")
