@@ -321,7 +321,7 @@ def write():
     out.append("")
     out += control_start(["v(xmacro.wwl15)", f"v({far}.q)", f"v({far}.qb1)", f"v({far}.qb2)",
                           f"v({far}.a)", f"v({far}.b)", f"v({near}.q)", "v(xmacro.wbl15)",
-                          "v(ref)"], "50p")
+                          "v(xmacro.vb)", "v(ref)"], "50p")
     out += ["let half = 0.5 * supply",
             f"let t_first = {at(1, 0)}",
             f"let t_second = {at(2, 0)}",
@@ -350,7 +350,10 @@ def write():
             "let qb_fall = window",
             f"meas tran qb_fall trig v({far}.qb1) val=$&high td=$&t_first fall=1"
             f" targ v({far}.qb1) val=$&low td=$&t_first fall=1",
-            "let qb_fall_ns = qb_fall * 1e9"]
+            "let qb_fall_ns = qb_fall * 1e9",
+            # The bootstrapped rail is the highest gate voltage in the macro.
+            "let vb_peak = 0",
+            "meas tran vb_peak max v(xmacro.vb) from=$&t_first to=$&t_second"]
     # Released after its write of 0, the far cell must keep 0 through the idle
     # cycle with A and B low (the write bitline returns only after WWL falls).
     out += sample("q_idle", f"{far}.q", 3, 0.9)
@@ -361,6 +364,7 @@ def write():
             "echo \"write0_ns = $&write0_ns\"",
             "echo \"peak_b_v = $&peak_b\"",
             "echo \"qb_fall_ns = $&qb_fall_ns\"",
+            "echo \"vb_peak_v = $&vb_peak\"",
             "echo \"release_a_v = $&a_idle\"",
             "echo \"release_b_v = $&b_idle\"",
             "echo \"release_errors = $&release_errors\"",

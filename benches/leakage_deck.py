@@ -42,6 +42,7 @@ vcell1      vdd_cell1      0 {{vdd}}
 vclock      vdd_clock      0 {{vdd}}
 vread       vdd_read       0 {{vdd}}
 vwrite      vdd_write      0 {{vdd}}
+vboost      vdd_boost      0 {{vdd}}
 vprecharge  vdd_precharge  0 {{vdd}}
 vsense      vdd_sense      0 {{vdd}}
 vdriver     vdd_driver     0 {{vdd}}
@@ -62,13 +63,15 @@ rwe    we_src    we    1k
 * ---------------------------------------------------------------------------
 * Clock buffer and decoders
 * ---------------------------------------------------------------------------
-xclock clk re we ck pre_n lat lat_n wen vdd_clock 0 illum_clock
+xclock clk re we ck pre_n lat lat_n wen dwl vdd_clock 0 illum_clock
 xread_decoder  ra0 ra1 ra2 ra3 re ck
 + {rwl}
-+ vdd_read 0 illum_row_decoder
++ vdd_read vdd_read 0 illum_row_decoder
 xwrite_decoder wa0 wa1 wa2 wa3 we ck
 + {wwl}
-+ vdd_write 0 illum_row_decoder
++ vb vdd_write 0 illum_row_decoder
+xboost dwl vb vdd_boost 0 illum_wwl_boost
+xvb_wire     vb     0 cparasitic c=8.00f
 xpre_n_wire  pre_n  0 cparasitic c=12.80f
 xlat_wire    lat    0 cparasitic c=12.80f
 xlat_n_wire  lat_n  0 cparasitic c=12.80f
@@ -118,7 +121,7 @@ xcell1 wbl_cell1 rbl_cell1 wwl1 rwl1 cell1_vdd 0 illum_cell13t
 
 CONTROL = """\
 .control
-save vcell0#branch vcell1#branch vclock#branch vread#branch vwrite#branch
+save vcell0#branch vcell1#branch vclock#branch vread#branch vwrite#branch vboost#branch
 save vprecharge#branch vsense#branch vdriver#branch
 save vcell0_vdd#branch vcell0_rbl#branch vcell0_wbl#branch
 save vcell1_vdd#branch vcell1_rbl#branch vcell1_wbl#branch
@@ -180,14 +183,14 @@ end
 * A block current that is not positive means a broken window or a supply
 * that feeds nothing, and fails the run like a failed measure.
 let failed = failed + (cell0_na le 0) + (cell1_na le 0) + (clock_na le 0)
-let failed = failed + (read_decoder_na le 0) + (write_decoder_na le 0)
+let failed = failed + (read_decoder_na le 0) + (write_decoder_na le 0) + (boost_na le 0)
 let failed = failed + (precharge_na le 0) + (sense_na le 0) + (driver_na le 0)
 
 let cell_na = cell0_na
 if cell1_na gt cell0_na
   let cell_na = cell1_na
 end
-let periphery_na = clock_na + read_decoder_na + write_decoder_na + precharge_na + sense_na + driver_na
+let periphery_na = clock_na + read_decoder_na + write_decoder_na + boost_na + precharge_na + sense_na + driver_na
 let per_bit_na = cell_na + periphery_na / 256
 let inputs_na = 1e9 * (abs(clk_avg) + abs(re_avg) + abs(we_avg) + abs(addr_avg) + abs(din_avg))
 
@@ -210,6 +213,7 @@ else
   echo "clock_na = $&clock_na"
   echo "read_decoder_na = $&read_decoder_na"
   echo "write_decoder_na = $&write_decoder_na"
+  echo "boost_na = $&boost_na"
   echo "precharge_na = $&precharge_na"
   echo "sense_na = $&sense_na"
   echo "driver_na = $&driver_na"
@@ -224,7 +228,8 @@ end
 SUPPLIES = [
     ("cell0_na", "vcell0"), ("cell1_na", "vcell1"),
     ("clock_na", "vclock"), ("read_decoder_na", "vread"),
-    ("write_decoder_na", "vwrite"), ("precharge_na", "vprecharge"),
+    ("write_decoder_na", "vwrite"), ("boost_na", "vboost"),
+    ("precharge_na", "vprecharge"),
     ("sense_na", "vsense"), ("driver_na", "vdriver"),
     ("cell0_vdd_na", "vcell0_vdd"), ("cell0_rbl_na", "vcell0_rbl"),
     ("cell0_wbl_na", "vcell0_wbl"), ("cell1_vdd_na", "vcell1_vdd"),

@@ -6,7 +6,7 @@
 * NMOS, and the falling edges are left fast.
 * Junctions are as = ad = W x 0.3 um and ps = pd = 2 x (W + 0.3 um).
 
-.subckt illum_clock CLK RE WE CK PRE_N LAT LAT_N WEN VDD VSS
+.subckt illum_clock CLK RE WE CK PRE_N LAT LAT_N WEN DWL VDD VSS
 
 * ---------------------------------------------------------------------------
 * Clock input and CK buffer

@@ -128,11 +128,14 @@ def macro_file():
     out += f"\n.subckt illum_rf16x16 CLK {ra} RE {wa} WE\n+ {din}\n+ {dout}\n+ VDD VSS\n"
 
     out += section("Clock buffer and decoders")
-    out += "xclock CLK RE WE CK PRE_N LAT LAT_N WEN VDD VSS illum_clock\n"
-    out += f"xread_decoder  {ra} RE CK {rwl} VDD VSS illum_row_decoder\n"
-    out += f"xwrite_decoder {wa} WE CK {wwl} VDD VSS illum_row_decoder\n"
+    out += "xclock CLK RE WE CK PRE_N LAT LAT_N WEN DWL VDD VSS illum_clock\n"
+    out += f"xread_decoder  {ra} RE CK {rwl} VDD VDD VSS illum_row_decoder\n"
+    out += f"xwrite_decoder {wa} WE CK {wwl} VB VDD VSS illum_row_decoder\n"
+    out += "xboost DWL VB VDD VSS illum_wwl_boost\n"
     for net in ("PRE_N", "LAT", "LAT_N", "WEN"):
         out += cap(f"{net.lower()}_wire", net, "VSS", global_ff)
+    # The boosted rail runs past the 16 write-wordline drivers.
+    out += cap("vb_wire", "VB", "VSS", ROWS * CELL_HEIGHT_UM * WIRE_FF_PER_UM)
 
     out += section("Columns")
     out += "* Column 0 has no write bitline on its left, so its coupling goes to VDD.\n"
