@@ -70,7 +70,7 @@ xread_decoder  ra0 ra1 ra2 ra3 re ck
 xwrite_decoder wa0 wa1 wa2 wa3 we ck
 + {wwl}
 + vb vdd_write 0 illum_row_decoder
-xboost dwl vb vdd_boost 0 illum_wwl_boost
+xboost dwl we vb vdd_boost 0 illum_wwl_boost
 xvb_wire     vb     0 cparasitic c=8.00f
 xpre_n_wire  pre_n  0 cparasitic c=12.80f
 xlat_wire    lat    0 cparasitic c=12.80f

@@ -7,7 +7,7 @@
 * and with it A and B of the written cell, rises by about 0.5 V at 0.9 V.
 * Junctions are as = ad = W x 0.3 um and ps = pd = 2 x (W + 0.3 um).
 
-.subckt illum_wwl_boost DWL VB VDD VSS
+.subckt illum_wwl_boost DWL WE VB VDD VSS
 
 * ---------------------------------------------------------------------------
 * Restore
@@ -23,11 +23,13 @@ XPR  VDD   KN    VB    VB  sg13_lv_pmos w=2.00u l=0.13u as=0.600p ad=0.600p ps=4
 * ---------------------------------------------------------------------------
 * The kick waits for the clock buffer's dummy write wordline, which rises
 * no sooner than a real one. Were the restore device off while the selected
-* wordline still charges, that charge would come out of the boost. D1 trips
-* high, near 70% of VDD, and K follows KN by two stages.
-XP1  D1    DWL   VDD   VDD sg13_lv_pmos w=0.60u l=0.13u as=0.180p ad=0.180p ps=1.8u pd=1.8u
+* wordline still charges, that charge would come out of the boost. D1 is a
+* NAND with WE that trips high, near 70% of VDD, so a cycle without a write
+* never kicks the rail, and K follows KN by two stages.
+XP1A D1    DWL   VDD   VDD sg13_lv_pmos w=0.60u l=0.13u as=0.180p ad=0.180p ps=1.8u pd=1.8u
+XP1B D1    WE    VDD   VDD sg13_lv_pmos w=0.60u l=0.13u as=0.180p ad=0.180p ps=1.8u pd=1.8u
 XN1A D1    DWL   N1S   VSS sg13_lv_nmos w=0.15u l=0.13u as=0.045p ad=0.045p ps=0.9u pd=0.9u
-XN1B N1S   DWL   VSS   VSS sg13_lv_nmos w=0.15u l=0.13u as=0.045p ad=0.045p ps=0.9u pd=0.9u
+XN1B N1S   WE    VSS   VSS sg13_lv_nmos w=0.15u l=0.13u as=0.045p ad=0.045p ps=0.9u pd=0.9u
 
 XP2  KN    D1    VDD   VDD sg13_lv_pmos w=0.60u l=0.35u as=0.180p ad=0.180p ps=1.8u pd=1.8u
 XN2  KN    D1    VSS   VSS sg13_lv_nmos w=0.60u l=0.13u as=0.180p ad=0.180p ps=1.8u pd=1.8u

@@ -131,7 +131,7 @@ def macro_file():
     out += "xclock CLK RE WE CK PRE_N LAT LAT_N WEN DWL VDD VSS illum_clock\n"
     out += f"xread_decoder  {ra} RE CK {rwl} VDD VDD VSS illum_row_decoder\n"
     out += f"xwrite_decoder {wa} WE CK {wwl} VB VDD VSS illum_row_decoder\n"
-    out += "xboost DWL VB VDD VSS illum_wwl_boost\n"
+    out += "xboost DWL WE VB VDD VSS illum_wwl_boost\n"
     for net in ("PRE_N", "LAT", "LAT_N", "WEN"):
         out += cap(f"{net.lower()}_wire", net, "VSS", global_ff)
     # The boosted rail runs past the 16 write-wordline drivers.
