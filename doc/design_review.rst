@@ -33,7 +33,7 @@ bench at one corner on the schematic netlist.
        steps. A node that never recovers prints the window length. No
        restoring device is added, because the cell is fixed.
      - strike bench, 16 cases from two preconditions
-     - open: 6 of 32 cases flip Q at typical and fast_hot, 7 at slow_cold and sf_cold, and struck floating nodes never recover within 5 us (strike_upsets.rst)
+     - open: 6 of 32 cases flip Q at typical, fast_hot and slow_hot, 7 at slow_cold and sf_cold, and struck floating nodes never recover within 5 us (strike_upsets.rst)
    * - DR-2
      - A strike right after a write misses the in-service levels (A of a
        stored 0 at its leakage balance, B of a stored 1 drained by column
@@ -51,7 +51,7 @@ bench at one corner on the schematic netlist.
        lengths of N1, N2, N6 and N7 from the threshold sweep. The bootstrap
        fallback is not built yet.
      - threshold sweep (``make vth``), write bench at slow_cold and sf_cold
-     - open: the write of 1 never completes at slow_cold, slow_hot or sf_cold (peak B 0.27 to 0.28 V); sizing that writes costs 5 times the leakage (write_of_one.rst); bootstrap pending
+     - met at the row's corners with the write-wordline bootstrap (3.61 ns at slow_cold, 3.86 ns at slow_hot); sf_cold still fails to write 1, and the boosted rail reaches 1.79 V at fast_hot (write_of_one.rst)
    * - DR-4
      - With 225 cells as capacitors, a supply current divided by 256
        under-reads leakage by about six times, and a drawn slice would leave
@@ -60,7 +60,7 @@ bench at one corner on the schematic netlist.
      - Leakage per bit is the worse stored value of one transistor cell plus
        the periphery over 256. Column 15 keeps 16 transistor cells.
      - leakage and keeper benches at fast_hot
-     - open: 13.7 nA per bit at fast_hot, of which the stored 0 is 11.7 nA; keeper bench met with 15 transistor cells
+     - open: 13.76 nA per bit at fast_hot, of which the stored 0 is 11.66 nA (cell_leakage.rst); keeper bench met with 15 transistor cells
    * - DR-5
      - Six minimum off devices in a stored 0 and about 200 periphery gates
        exceed the leakage budget at fast, 1.32 V, 125 C.
@@ -79,7 +79,7 @@ bench at one corner on the schematic netlist.
        and to the next column's WBL).
      - macro bench (each read of column 15 meets a write of the opposite
        value in its column), keeper bench
-     - met at typical and fast_hot (0 errors); the dip on RBL15 is 63 mV at fast_hot (keeper bench)
+     - met: the macro bench has 0 errors at typical, fast_hot, slow_cold and slow_hot, and the dip on RBL15 is 63 mV at fast_hot (keeper bench)
    * - DR-7
      - The write bitline returns to VDD before the far-end wordline falls,
        so the far cell briefly sees a write of 1 after a write of 0.
@@ -87,7 +87,7 @@ bench at one corner on the schematic netlist.
      - The write enable is released by a dummy write wordline that must fall
        below 10% of VDD first.
      - write bench (write of 0, idle cycle, then Q, A and B of the far cell)
-     - met: A, B and Q of the far cell stay low after the idle cycle at typical and slow_cold (release_errors = 0)
+     - met: A, B and Q of the far cell stay low after the idle cycle (release_errors = 0 at every corner of the write bench)
    * - DR-8
      - The latch passes the precharged bitline at the clock edge, so a read
        of 1 timed from RWL is negative or stale, and the keeper bench would
@@ -96,21 +96,21 @@ bench at one corner on the schematic netlist.
      - Access is timed on a read of 0 after a read of 1, reads of 1 are
        checked, and keeper edges count from RWL 50%.
      - read bench (reads 1, 0, 0, 1), keeper bench
-     - met: 3.13 ns at slow_cold and 2.90 ns at slow_hot, reads of 1 held; keeper bench 0 edges at fast_hot
+     - met: 3.13 ns at slow_cold and 2.90 ns at slow_hot on the schematic, reads of 1 held; keeper bench 0 edges at fast_hot
    * - DR-9
      - The first plan's CI did not fit 30 minutes.
      - medium
      - One ngspice process a corner for the bisection, writes and reads
        overlapped in the macro bench, faults aimed at short benches.
      - timed ``signoff run`` in a clean clone
-     - CPU_FIGURES
+     - a whole ``signoff run`` took 25 min and 151 CPU-minutes; one macro run takes about 4 CPU-minutes at typical and 8 at slow_cold, and one column sample about 1.3
    * - DR-10
      - With CLK driven by the bench, the clock's energy came from the bench
        source.
      - low
      - CLK is buffered inside the macro from VDD.
      - energy bench at typical
-     - met: 1.39 pJ at typical with the clock buffer counted
+     - met: 1.47 pJ at typical with the clock buffer counted
 
 2 Cases from the second review
 ------------------------------
@@ -147,7 +147,7 @@ was done and where it stands.
      - The latch enable is CLK and RE, so the latch stays closed in a cycle
        without a read. The macro bench adds a cycle with RE low after each
        read of word 15 and checks all 16 held bits (``macro.held_errors``).
-     - fixed: held_errors = 0 at typical and fast_hot; at the slow corners the held bits of 1 are lost only because the write of 1 fails
+     - fixed: held_errors = 0 at every corner of the macro bench
    * - 4
      - Drawing a four-cell slice could drop the wire and coupling loads of
        the twelve undrawn cells and shorten the read access by about 38%.

@@ -11,8 +11,8 @@ and one read port act in the same cycle at different addresses, from 0.9 to
 1.32 V and from -40 to 125 C.
 
 The macro is hand-written SPICE. Its first cut is complete as transistors and
-works at the typical corner. Several of the specification's rows are not met
-yet at their corners, and section 4 lists each with its figure.
+writes and reads at typical, fast_hot, slow_cold and slow_hot. Several of the
+specification's rows are not met yet, and section 4 says where each stands.
 
 ## 1 Block diagram
 
@@ -43,19 +43,54 @@ and is buffered inside the macro from VDD.
 
 While CLK is low, every read bitline is precharged and every wordline is
 low. While CLK is high, the read wordline of RA and the write wordline of WA
-are asserted. The precharge is released after the write bitlines have moved,
+are asserted, and in a write cycle the write wordline is bootstrapped about
+0.5 V above VDD at 0.9 V, so that a 1 can be passed onto B. The precharge is released after the write bitlines have moved,
 and each write bitline returns to VDD only after a dummy write wordline has
 fallen below 10% of VDD. The output latch is open while CLK and RE are both
 high, so DOUT holds the last read through cycles without a read.
 
 ## 2 Results
 
-The table gives each row's figure from the run named beside it. Every
-figure is from the schematic netlist with estimated junction and wire loads;
-nothing is extracted yet. `signoff sim BENCH CORNER` is one bench at one
-corner (`signoff sim signoff/illum.toml BENCH --corner CORNER`).
+Two runs made the figures below, both on the schematic netlist with
+estimated junction and wire loads; nothing is extracted yet. "Run A" is the
+whole `signoff run signoff/illum.toml` of commit 3716823. "Run B" is
+`signoff sim signoff/illum.toml BENCH --corner CORNER` of commit efd394d,
+which gates the bootstrap with WE and changed only the write and energy
+figures. The first table holds the specification's rows, with the corner
+at which each figure is worst.
 
-RESULTS_TABLE
+| Row | Limit | Figure | Corner | Run | Status |
+|---|---|---|---|---|---|
+| Function, typical | 0 bits | 0 of 94 checks | typical | A | met |
+| Function, every corner | 0 bits | 6 (0 at the other four) | sf_cold | A | pending |
+| Read access, RWL to DOUT | at most 8 ns | 3.13 ns (2.90 at slow_hot) | slow_cold | A | met |
+| Write, WWL to Q within 10% | at most 8 ns | 3.86 ns (3.61 at slow_cold) | slow_hot | B | met |
+| Strike upsets, 50 fC | 0 flips | 7 of 32 (6 at the other three) | slow_cold, sf_cold | A | pending |
+| Strike recovery | at most 20 ns | never (5000 ns window) | every corner | A | pending |
+| Mismatch, 30 samples each | 0 bits | 0 in all 60 samples | slow_cold, slow_hot | A | met |
+| Keeper, DOUT changes | 0 edges | 0 | fast_hot | A | met |
+| Keeper, RBL above trip | at least 100 mV | 635 mV | fast_hot | A | met |
+| Leakage per bit | at most 10 nA | 13.76 nA | fast_hot | B | pending |
+| Read energy, 16 bits | at most 2 pJ | 1.47 pJ | typical | B | met |
+| Critical charge ratio (stretch) | at least 2 | 3.56 | fast_hot | A | met |
+| Function at 0.8 V (stretch) | 0 bits | 23 | slow_cold | A | missed |
+| Model agreement | at most 15% | not built | | | pending |
+| Self-test rows (8) | | not built | | | pending |
+
+The second table gives figures that no row judges, from the same runs.
+
+| Figure | Value | Corner | Run |
+|---|---|---|---|
+| Decode, CLK to far-end RWL | 1.33 ns | slow_cold | A |
+| Write of 0, WWL to Q | 0.90 ns | slow_cold | B |
+| Peak B in a write of 1 | 0.81 V (0.58 V at sf_cold, no write) | slow_cold | B |
+| Bootstrapped rail peak | 1.79 V | fast_hot | B |
+| RBL dip from a write of 0 in its column | 63 mV | fast_hot | A |
+| Sense trip point | 0.623 V | fast_hot | A |
+| Leakage, stored 0 and stored 1 | 11.66 nA, 8.29 nA | fast_hot | B |
+| Leakage, periphery over 256 bits | 2.10 nA | fast_hot | B |
+| Critical charge at Q, 13T and 6T | 43.7 fC, 7.37 fC | typical | A |
+| Held DOUT bits lost after RE low | 0 of 32 | every corner | A |
 
 ## 3 Use
 
@@ -87,10 +122,10 @@ The table lists where each part of the design is kept.
 
 | Path | Content |
 |---|---|
-| cells/ | one SPICE subcircuit a block: bitcell, reference 6T cell, row decoder, clock buffer, write driver, precharge and keeper, sense stage |
+| cells/ | one SPICE subcircuit a block: bitcell, reference 6T cell, row decoder, clock buffer, wordline bootstrap, write driver, precharge and keeper, sense stage |
 | netlists/ | the column and the critical row-and-column macro, written by netlists/generate.py |
 | benches/ | ngspice decks, several written by the generators beside them |
 | illum/ | the critical-charge bisection (Python) |
 | tests/ | pytest tests, and the planted fault under tests/faults/ |
 | signoff/ | the locked limits, the configuration and the pending list |
-| doc/ | the review table and the design notes |
+| doc/ | the review table, the design notes and the plots with their generators |
