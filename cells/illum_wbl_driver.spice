@@ -2,7 +2,8 @@
 * illum_wbl_driver.spice   Write-bitline driver, idles at VDD
 * ---------------------------------------------------------------------------
 * WBL follows DIN while WEN is high and is held at VDD otherwise. In standby
-* WEN is low, so the NAND's series NMOS pair is the only off network on X.
+* WEN is low, so X is high and its NMOS pair is off; with DIN low, N2 alone
+* blocks it and leaks about 4 nA at fast_hot.
 
 .subckt illum_wbl_driver DIN WEN WBL VDD VSS
 

@@ -107,7 +107,8 @@ against the specification), ngspice with the SG13G2 models under
 is listed in `signoff/pending`.
 
 `make vth` runs the threshold and off-current sweep at slow_cold and fast_hot
-(doc/notes/threshold_sweep.rst).
+(doc/notes/threshold_sweep.rst), and `make plots` redraws its plot in
+doc/plots/, which needs matplotlib.
 
 ## 4 Open items
 
