@@ -11,8 +11,9 @@ Design review of Illum
 The plan was reviewed before design by working concrete cases through it at
 the worst corner, by hand and without simulation. The table gives each
 finding, its failing case, its severity, the fix taken, the run that covers
-it and where it stands. A run named as ``signoff sim BENCH CORNER`` is one
-bench at one corner on the schematic netlist.
+it and where it stands. The figures are from the clean-clone CI run of
+commit 778c54b on the schematic netlist, except the rail peak at fast_hot,
+which is from the write bench at that corner.
 
 .. list-table::
    :header-rows: 1
@@ -103,7 +104,7 @@ bench at one corner on the schematic netlist.
      - One ngspice process a corner for the bisection, writes and reads
        overlapped in the macro bench, faults aimed at short benches.
      - timed ``signoff run`` in a clean clone
-     - a whole ``signoff run`` took 25 min and 151 CPU-minutes; one macro run takes about 4 CPU-minutes at typical and 8 at slow_cold, and one column sample about 1.3
+     - the clean-clone CI run of commit 778c54b took 20 minutes and 119 CPU-minutes; one macro run takes 403 s of CPU at typical and 414 s at slow_cold, and one column sample 89 s at slow_cold
    * - DR-10
      - With CLK driven by the bench, the clock's energy came from the bench
        source.

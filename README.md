@@ -51,46 +51,47 @@ high, so DOUT holds the last read through cycles without a read.
 
 ## 2 Results
 
-Two runs made the figures below, both on the schematic netlist with
-estimated junction and wire loads; nothing is extracted yet. "Run A" is the
-whole `signoff run signoff/illum.toml` of commit 3716823. "Run B" is
-`signoff sim signoff/illum.toml BENCH --corner CORNER` of commit efd394d,
-which gates the bootstrap with WE and changed only the write and energy
-figures. The first table holds the specification's rows, with the corner
-at which each figure is worst.
+The figures below are from the schematic netlist with estimated junction
+and wire loads; nothing is extracted yet. "CI" is the whole
+`signoff run signoff/illum.toml` that `.ci/run` made in a clean clone of
+commit 778c54b (20 minutes, 119 CPU-minutes). "Sim" is
+`signoff sim signoff/illum.toml write --corner CORNER` of commit efd394d,
+for corners that no row of the write bench runs at; the circuit is the same.
+The first table holds the specification's rows, with the corner at which
+each figure is worst.
 
 | Row | Limit | Figure | Corner | Run | Status |
 |---|---|---|---|---|---|
-| Function, typical | 0 bits | 0 of 94 checks | typical | A | met |
-| Function, every corner | 0 bits | 6 (0 at the other four) | sf_cold | A | pending |
-| Read access, RWL to DOUT | at most 8 ns | 3.13 ns (2.90 at slow_hot) | slow_cold | A | met |
-| Write, WWL to Q within 10% | at most 8 ns | 3.86 ns (3.61 at slow_cold) | slow_hot | B | met |
-| Strike upsets, 50 fC | 0 flips | 7 of 32 (6 at the other three) | slow_cold, sf_cold | A | pending |
-| Strike recovery | at most 20 ns | never (5000 ns window) | every corner | A | pending |
-| Mismatch, 30 samples each | 0 bits | 0 in all 60 samples | slow_cold, slow_hot | A | met |
-| Keeper, DOUT changes | 0 edges | 0 | fast_hot | A | met |
-| Keeper, RBL above trip | at least 100 mV | 635 mV | fast_hot | A | met |
-| Leakage per bit | at most 10 nA | 13.76 nA | fast_hot | B | pending |
-| Read energy, 16 bits | at most 2 pJ | 1.47 pJ | typical | B | met |
-| Critical charge ratio (stretch) | at least 2 | 3.56 | fast_hot | A | met |
-| Function at 0.8 V (stretch) | 0 bits | 23 | slow_cold | A | missed |
+| Function, typical | 0 bits | 0 of 94 checks | typical | CI | met |
+| Function, every corner | 0 bits | 6 (0 at the other four) | sf_cold | CI | pending |
+| Read access, RWL to DOUT | at most 8 ns | 3.13 ns (2.90 at slow_hot) | slow_cold | CI | met |
+| Write, WWL to Q within 10% | at most 8 ns | 3.86 ns (3.61 at slow_cold) | slow_hot | CI | met |
+| Strike upsets, 50 fC | 0 flips | 7 of 32 (6 at the other three) | slow_cold, sf_cold | CI | pending |
+| Strike recovery | at most 20 ns | never (5000 ns window) | every corner | CI | pending |
+| Mismatch, 30 samples each | 0 bits | 0 in all 60 samples | slow_cold, slow_hot | CI | met |
+| Keeper, DOUT changes | 0 edges | 0 | fast_hot | CI | met |
+| Keeper, RBL above trip | at least 100 mV | 635 mV | fast_hot | CI | met |
+| Leakage per bit | at most 10 nA | 13.76 nA | fast_hot | CI | pending |
+| Read energy, 16 bits | at most 2 pJ | 1.47 pJ | typical | CI | met |
+| Critical charge ratio (stretch) | at least 2 | 3.56 | fast_hot | CI | met |
+| Function at 0.8 V (stretch) | 0 bits | 23 | slow_cold | CI | missed |
 | Model agreement | at most 15% | not built | | | pending |
 | Self-test rows (8) | | not built | | | pending |
 
-The second table gives figures that no row judges, from the same runs.
+The second table gives figures that no row judges.
 
 | Figure | Value | Corner | Run |
 |---|---|---|---|
-| Decode, CLK to far-end RWL | 1.33 ns | slow_cold | A |
-| Write of 0, WWL to Q | 0.90 ns | slow_cold | B |
-| Peak B in a write of 1 | 0.81 V (0.58 V at sf_cold, no write) | slow_cold | B |
-| Bootstrapped rail peak | 1.79 V | fast_hot | B |
-| RBL dip from a write of 0 in its column | 63 mV | fast_hot | A |
-| Sense trip point | 0.623 V | fast_hot | A |
-| Leakage, stored 0 and stored 1 | 11.66 nA, 8.29 nA | fast_hot | B |
-| Leakage, periphery over 256 bits | 2.10 nA | fast_hot | B |
-| Critical charge at Q, 13T and 6T | 43.7 fC, 7.37 fC | typical | A |
-| Held DOUT bits lost after RE low | 0 of 32 | every corner | A |
+| Decode, CLK to far-end RWL | 1.33 ns | slow_cold | CI |
+| Write of 0, WWL to Q | 0.90 ns | slow_cold | CI |
+| Peak B in a write of 1 | 0.81 V (0.58 V at sf_cold, no write) | slow_cold | CI, Sim |
+| Bootstrapped rail peak | 1.79 V | fast_hot | Sim |
+| RBL dip from a write of 0 in its column | 63 mV | fast_hot | CI |
+| Sense trip point | 0.623 V | fast_hot | CI |
+| Leakage, stored 0 and stored 1 | 11.66 nA, 8.29 nA | fast_hot | CI |
+| Leakage, periphery over 256 bits | 2.10 nA | fast_hot | CI |
+| Critical charge at Q, 13T and 6T | 43.7 fC, 7.37 fC | typical | CI |
+| Held DOUT bits lost after RE low | 0 of 32 | every corner | CI |
 
 ## 3 Use
 
