@@ -101,11 +101,6 @@ def state_ic(word, bit, value):
     return ".ic " + " ".join(f"v({cell}.{node})={level}" for node, level in levels.items())
 
 
-def transistor_cells():
-    cells = [(word, FAR) for word in range(WORDS)]
-    return cells + [(FAR, bit) for bit in range(BITS - 1)]
-
-
 # ---------------------------------------------------------------------------
 # Deck body
 # ---------------------------------------------------------------------------
