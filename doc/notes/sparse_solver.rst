@@ -8,7 +8,7 @@ Macro runs timing out at slow_cold
 1 Failure
 ---------
 
-In the whole sign-off run of commit 5b37dc7, the macro bench at slow_cold and
+In the whole sign-off run of commit bd24136, the macro bench at slow_cold and
 at slow_cold 0.8 V had not finished after 30 minutes, and both rows that use
 it gave no value. The same bench took about 5 CPU-minutes at typical.
 
