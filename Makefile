@@ -23,16 +23,16 @@ all: $(NETLISTS) $(DECKS) $(STRIKE) $(KEEPER) $(LEAKAGE)
 $(NETLISTS) &: netlists/generate.py
 	$(PYTHON) netlists/generate.py
 
-$(DECKS) &: benches/generate.py
+$(DECKS) &: benches/generate.py benches/stimulus.py
 	$(PYTHON) benches/generate.py
 
-$(STRIKE): benches/strike_deck.py
+$(STRIKE): benches/strike_deck.py benches/stimulus.py
 	$(PYTHON) benches/strike_deck.py
 
-$(KEEPER): benches/keeper_deck.py
+$(KEEPER): benches/keeper_deck.py benches/stimulus.py
 	$(PYTHON) benches/keeper_deck.py
 
-$(LEAKAGE): benches/leakage_deck.py
+$(LEAKAGE): benches/leakage_deck.py benches/stimulus.py
 	$(PYTHON) benches/leakage_deck.py
 
 # ---------------------------------------------------------------------------

@@ -56,7 +56,8 @@ def deck():
     out += [rule, "* Supplies and idle lines", rule,
             "vsup   vdd    0 {vdd}",
             "vwl    wl_off 0 0",
-            "vpre   pre_n  0 0",
+            "vpre   pre_n  0 {vdd}",
+            "vkeep  keep_n 0 {vdd}",
             "vso    so     0 0",
             "vwen   wen    0 0",
             "vdin   din    0 {vdd}",
@@ -73,14 +74,15 @@ def deck():
 
     out += [rule, "* Precondition cells, solved as operating points", rule,
             "* Written: the write wordline still high on a full-swing write bitline.",
-            "* Service: standby, where a stored 1 sees a write bitline held low by",
-            "* endless writes of 0 to other rows, the bound on that drain.",
+            "* Service: standby, with the write bitline parked low and the read",
+            "* bitline at the rail that the column's other 15 cells pull it to in the",
+            "* worst case (high for a stored 0, low for a stored 1).",
             "vwrite   wl_on  0 {vdd}",
             "vbl_low  bl_low 0 0",
             "xp_0_written  bl_low vdd    wl_on  wl_off vdd 0 illum_cell13t",
-            "xp_1_written  vdd    vdd    wl_on  wl_off vdd 0 illum_cell13t",
-            "xp_0_service  vdd    vdd    wl_off wl_off vdd 0 illum_cell13t",
-            "xp_1_service  bl_low vdd    wl_off wl_off vdd 0 illum_cell13t"]
+            "xp_1_written  vdd    bl_low wl_on  wl_off vdd 0 illum_cell13t",
+            "xp_0_service  bl_low vdd    wl_off wl_off vdd 0 illum_cell13t",
+            "xp_1_service  bl_low bl_low wl_off wl_off vdd 0 illum_cell13t"]
     # Q and both QB nodes are held at the stored value, so each operating
     # point is that state even where the cell cannot be written at the
     # corner, and only A and B are solved.
@@ -104,12 +106,15 @@ def deck():
 
     out += [rule, "* Struck cells with their column loads", rule,
             "* Each bitline carries the junctions of 15 other cells and its wire,",
-            "* and sits on a standby precharge or write driver."]
+            "* and sits on an idle precharge and keeper or write driver. The read",
+            "* bitline floats in standby, so 1 MOhm to its worst rail stands for the",
+            "* leakage of the column's other 15 cells."]
     for node, polarity, value, precondition in cases():
         name = case_name(node, polarity, value, precondition)
         cell = f"x_{name}"
         out.append(f"{cell} wbl_{name} rbl_{name} wl_off wl_off vdd 0 illum_cell13t")
-        out.append(f"xpc_{name} rbl_{name} pre_n so vdd 0 illum_precharge")
+        out.append(f"xpc_{name} rbl_{name} pre_n keep_n so vdd 0 illum_precharge")
+        out.append(f"rrbl_{name} rbl_{name} {'0' if value else 'vdd'} 1meg")
         out.append(f"xdr_{name} din wen wbl_{name} vdd 0 illum_wbl_driver")
         out.append(f"xjr_{name} rbl_{name} 0 rbl_{name} 0 sg13_lv_nmos w=0.15u l=0.13u "
                    "as=0 ad=0.675p ps=0 pd=13.5u")

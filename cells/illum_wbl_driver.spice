@@ -1,36 +1,31 @@
 * ---------------------------------------------------------------------------
-* illum_wbl_driver.spice   Write-bitline driver, idles at VDD
+* illum_wbl_driver.spice   Write-bitline driver, parked low while idle
 * ---------------------------------------------------------------------------
-* WBL follows DIN while WEN is high and is held at VDD otherwise. In standby
-* WEN is low, so X is high and its NMOS pair is off; with DIN low, N2 alone
-* blocks it and leaks about 4 nA at fast_hot.
+* WBL = DIN and WEN, so a write of 1 is the only edge inside the window and
+* WBL rests at 0 V outside it. A resting WBL at 0 V keeps A of every stored
+* 0 near ground, and N7 of a stored 0 sees no drain voltage.
+* Junctions are as = ad = W x 0.3 um and ps = pd = 2 x (W + 0.3 um).
 
 .subckt illum_wbl_driver DIN WEN WBL VDD VSS
 
 * ---------------------------------------------------------------------------
-* Data inverter
+* Enable gate, X = NAND(WEN, DIN)
 * ---------------------------------------------------------------------------
-XP1 DINB DIN  VDD VDD sg13_lv_pmos w=0.30u l=0.25u as=0.090p ad=0.090p ps=1.2u pd=1.2u
-XN1 DINB DIN  VSS VSS sg13_lv_nmos w=0.15u l=0.13u as=0.045p ad=0.045p ps=0.9u pd=0.9u
+* X idles high with WEN low, so its NMOS stack is the off network. WEN
+* drives two of its series NMOS, so two are off whatever DIN is.
+XP1 X    WEN  VDD VDD sg13_lv_pmos w=0.30u l=0.13u as=0.090p ad=0.090p ps=1.2u pd=1.2u
+XP2 X    DIN  VDD VDD sg13_lv_pmos w=0.30u l=0.13u as=0.090p ad=0.090p ps=1.2u pd=1.2u
+XN1 X    WEN  N1S VSS sg13_lv_nmos w=0.80u l=0.13u as=0.240p ad=0.240p ps=2.2u pd=2.2u
+XN2 N1S  WEN  N2S VSS sg13_lv_nmos w=0.80u l=0.13u as=0.240p ad=0.240p ps=2.2u pd=2.2u
+XN4 N2S  DIN  VSS VSS sg13_lv_nmos w=0.80u l=0.13u as=0.240p ad=0.240p ps=2.2u pd=2.2u
 
 * ---------------------------------------------------------------------------
-* Enable gate, X = NAND(WEN, DINB)
+* Output onto WBL
 * ---------------------------------------------------------------------------
-XP2 X    WEN  VDD VDD sg13_lv_pmos w=0.30u l=0.13u as=0.090p ad=0.090p ps=1.2u pd=1.2u
-XP3 X    DINB VDD VDD sg13_lv_pmos w=0.30u l=0.13u as=0.090p ad=0.090p ps=1.2u pd=1.2u
-XN2 X    WEN  N2S VSS sg13_lv_nmos w=0.60u l=0.13u as=0.180p ad=0.180p ps=1.8u pd=1.8u
-XN3 N2S  DINB VSS VSS sg13_lv_nmos w=0.60u l=0.13u as=0.180p ad=0.180p ps=1.8u pd=1.8u
-
-* ---------------------------------------------------------------------------
-* Two-stage buffer onto WBL
-* ---------------------------------------------------------------------------
-* Y idles low, so its PMOS is off in standby and is made long.
-XP4 Y    X    VDD VDD sg13_lv_pmos w=0.60u l=0.35u as=0.180p ad=0.180p ps=1.8u pd=1.8u
-XN4 Y    X    VSS VSS sg13_lv_nmos w=0.30u l=0.13u as=0.090p ad=0.090p ps=1.2u pd=1.2u
-
-* The output NMOS sets the write-of-0 edge on about 20 fF and leaks in
-* standby, so it is no wider than that edge needs.
-XP5 WBL  Y    VDD VDD sg13_lv_pmos w=1.00u l=0.13u as=0.300p ad=0.300p ps=2.6u pd=2.6u
-XN5 WBL  Y    VSS VSS sg13_lv_nmos w=0.60u l=0.13u as=0.180p ad=0.180p ps=1.8u pd=1.8u
+* The pull-up is off whenever the macro is idle, so it is a stack of two.
+* Together they lift about 20 fF as fast as the single 1.0 um device did.
+XP3 WBL  X    P3S VDD sg13_lv_pmos w=2.00u l=0.18u as=0.600p ad=0.600p ps=4.6u pd=4.6u
+XP4 P3S  X    VDD VDD sg13_lv_pmos w=2.00u l=0.18u as=0.600p ad=0.600p ps=4.6u pd=4.6u
+XN3 WBL  X    VSS VSS sg13_lv_nmos w=0.60u l=0.13u as=0.180p ad=0.180p ps=1.8u pd=1.8u
 
 .ends illum_wbl_driver

@@ -72,9 +72,9 @@ def column_file():
             f"* wordlines and {CELL_HEIGHT_UM} um along the bitlines. Wire resistance is left out.\n")
 
     out += section("Column periphery and bitline wire")
-    out += ".subckt illum_column_io RBL WBL WBL_LEFT DIN WEN PRE_N LAT LAT_N DOUT VDD VSS\n"
-    out += "xprecharge RBL PRE_N SO VDD VSS illum_precharge\n"
-    out += "xsense     RBL LAT LAT_N SO DOUT VDD VSS illum_sense\n"
+    out += ".subckt illum_column_io RBL WBL WBL_LEFT DIN WEN PRE_N KEEP_N SEN LAT LAT_N DOUT VDD VSS\n"
+    out += "xprecharge RBL PRE_N KEEP_N SO VDD VSS illum_precharge\n"
+    out += "xsense     RBL SEN LAT LAT_N SO DOUT VDD VSS illum_sense\n"
     out += "xdriver    DIN WEN WBL VDD VSS illum_wbl_driver\n"
     out += cap("rbl_gnd", "RBL", "VSS", bitline_ff * RBL_GROUND_SHARE)
     out += cap("rbl_wbl", "RBL", "WBL", bitline_ff * RBL_COUPLING_SHARE)
@@ -83,17 +83,17 @@ def column_file():
     out += ".ends illum_column_io\n"
 
     out += section("Critical column, 16 cells")
-    out += (f".subckt illum_column RBL WBL WBL_LEFT DIN WEN PRE_N LAT LAT_N DOUT\n"
+    out += (f".subckt illum_column RBL WBL WBL_LEFT DIN WEN PRE_N KEEP_N SEN LAT LAT_N DOUT\n"
             f"+ {rwl}\n+ {wwl}\n+ VDD VSS\n")
-    out += "xio RBL WBL WBL_LEFT DIN WEN PRE_N LAT LAT_N DOUT VDD VSS illum_column_io\n"
+    out += "xio RBL WBL WBL_LEFT DIN WEN PRE_N KEEP_N SEN LAT LAT_N DOUT VDD VSS illum_column_io\n"
     for row in range(ROWS):
         out += f"xcell{row} WBL RBL WWL{row} RWL{row} VDD VSS illum_cell13t\n"
     out += ".ends illum_column\n"
 
     out += section("Column of the critical row, one cell and 15 loads")
-    out += (".subckt illum_column_row15 RBL WBL WBL_LEFT DIN WEN PRE_N LAT LAT_N DOUT RWL15 WWL15\n"
+    out += (".subckt illum_column_row15 RBL WBL WBL_LEFT DIN WEN PRE_N KEEP_N SEN LAT LAT_N DOUT RWL15 WWL15\n"
             "+ VDD VSS\n")
-    out += "xio RBL WBL WBL_LEFT DIN WEN PRE_N LAT LAT_N DOUT VDD VSS illum_column_io\n"
+    out += "xio RBL WBL WBL_LEFT DIN WEN PRE_N KEEP_N SEN LAT LAT_N DOUT VDD VSS illum_column_io\n"
     out += "xcell15 WBL RBL WWL15 RWL15 VDD VSS illum_cell13t\n"
     out += junction_load("rbl_cells", "RBL", N8_W, ROWS - 1)
     out += junction_load("wbl_cells", "WBL", N6_N7_W, 2 * (ROWS - 1))
@@ -128,11 +128,11 @@ def macro_file():
     out += f"\n.subckt illum_rf16x16 CLK {ra} RE {wa} WE\n+ {din}\n+ {dout}\n+ VDD VSS\n"
 
     out += section("Clock buffer and decoders")
-    out += "xclock CLK RE WE CK PRE_N LAT LAT_N WEN DWL VDD VSS illum_clock\n"
-    out += f"xread_decoder  {ra} RE CK {rwl} VDD VDD VSS illum_row_decoder\n"
-    out += f"xwrite_decoder {wa} WE CK {wwl} VB VDD VSS illum_row_decoder\n"
+    out += "xclock CLK RE WE ACK PRE_N SEN KEEP_N LAT LAT_N WEN DWL VDD VSS illum_clock\n"
+    out += f"xread_decoder  {ra} RE ACK {rwl} VDD VDD VSS illum_row_decoder\n"
+    out += f"xwrite_decoder {wa} WE ACK {wwl} VB VDD VSS illum_row_decoder\n"
     out += "xboost DWL WE VB VDD VSS illum_wwl_boost\n"
-    for net in ("PRE_N", "LAT", "LAT_N", "WEN"):
+    for net in ("PRE_N", "KEEP_N", "SEN", "LAT", "LAT_N", "WEN"):
         out += cap(f"{net.lower()}_wire", net, "VSS", global_ff)
     # The boosted rail runs past the 16 write-wordline drivers.
     out += cap("vb_wire", "VB", "VSS", ROWS * CELL_HEIGHT_UM * WIRE_FF_PER_UM)
@@ -141,10 +141,10 @@ def macro_file():
     out += "* Column 0 has no write bitline on its left, so its coupling goes to VDD.\n"
     for col in range(COLUMNS - 1):
         left = f"WBL{col - 1}" if col else "VDD"
-        out += (f"xcolumn{col} RBL{col} WBL{col} {left} DIN{col} WEN PRE_N LAT LAT_N DOUT{col} "
+        out += (f"xcolumn{col} RBL{col} WBL{col} {left} DIN{col} WEN PRE_N KEEP_N SEN LAT LAT_N DOUT{col} "
                 f"RWL15 WWL15 VDD VSS illum_column_row15\n")
     last = COLUMNS - 1
-    out += (f"xcolumn{last} RBL{last} WBL{last} WBL{last - 1} DIN{last} WEN PRE_N LAT LAT_N DOUT{last}\n"
+    out += (f"xcolumn{last} RBL{last} WBL{last} WBL{last - 1} DIN{last} WEN PRE_N KEEP_N SEN LAT LAT_N DOUT{last}\n"
             f"+ {rwl}\n+ {wwl}\n+ VDD VSS illum_column\n")
 
     out += section("Row loads")

@@ -1,0 +1,141 @@
+# ---------------------------------------------------------------------------
+# stimulus.py              Shared sources and cell states of the decks
+# ---------------------------------------------------------------------------
+"""Stimulus and state helpers shared by the deck generators in benches/.
+
+Every input reaches the macro as a PWL source through 1 kOhm with 100 ps
+edges, and DOUT is loaded with 30 fF.
+"""
+
+WORDS = 16
+BITS = 16
+FAR = 15
+
+EDGE_PS = 100.0
+SOURCE_OHM = 1000
+DOUT_LOAD_FF = 30
+
+RULE = "* " + "-" * 75
+
+# ---------------------------------------------------------------------------
+# Standby levels of a held cell
+# ---------------------------------------------------------------------------
+# The write bitline rests at 0 V while the macro is idle, so A of a stored 0
+# and B of a stored 1 both leak down to it. B of a stored 1 rests about
+# 0.1 V above it, held by the junction and gate leakage of N1 and N2.
+A_STORED0_V = 0.0
+B_STORED1_V = 0.1
+
+STORED = {
+    1: {"q": "{vdd}", "qb1": "0", "qb2": "0", "a": "{vdd}", "b": f"{B_STORED1_V:g}"},
+    0: {"q": "0", "qb1": "{vdd}", "qb2": "{vdd}", "a": f"{A_STORED0_V:g}", "b": "0"},
+}
+
+
+def cell_ic(path, value):
+    """.ic line holding the cell at `path` in its standby state for `value`."""
+    levels = STORED[value]
+    return ".ic " + " ".join(f"v({path}.{node})={level}" for node, level in levels.items())
+
+
+def macro_cell(word, bit):
+    """Instance path of a transistor cell of the macro, column 15 or row 15 only."""
+    if bit == FAR:
+        return f"xmacro.xcolumn15.xcell{word}"
+    if word == FAR:
+        return f"xmacro.xcolumn{bit}.xcell15"
+    raise ValueError(f"cell {word},{bit} is a load, not a transistor cell")
+
+
+def latch_ic(prefix, value):
+    """Output latch of a sense stage holding DOUT = value."""
+    x, y = ("0", "{vdd}") if value else ("{vdd}", "0")
+    return f".ic v({prefix}.x)={x} v({prefix}.y)={y}"
+
+
+# ---------------------------------------------------------------------------
+# Sources
+# ---------------------------------------------------------------------------
+
+def source(name, text, node=None):
+    """PWL source `name` driving `node` (default: name) through its resistance."""
+    node = node or name
+    lines = [f"v{name} {name}_src 0 pwl("]
+    words = text.split()
+    for index in range(0, len(words), 8):
+        lines.append("+ " + " ".join(words[index:index + 8]))
+    lines.append("+ )")
+    lines.append(f"r{name} {name}_src {node} {SOURCE_OHM}")
+    return lines
+
+
+def step_pwl(level, at_ns):
+    """Input that settles to `level` (0 or 1) at `at_ns` with one edge."""
+    if not level:
+        return "0 0"
+    return f"0 0 {at_ns:g}n 0 {at_ns + EDGE_PS / 1000:g}n {{vdd}}"
+
+
+# ---------------------------------------------------------------------------
+# Cycles
+# ---------------------------------------------------------------------------
+# Cycle n starts at start + n * period, where the inputs change, and its
+# clock is high from RISE to FALL of the period.
+RISE = 0.25
+FALL = 0.75
+
+
+def moment(number, fraction):
+    return f"{{start+({number}+{fraction})*period}}"
+
+
+def cycle_pwl(levels):
+    """PWL text for one input, levels[n] held over cycle n, changing at its start."""
+    points = ["0 0", f"{{start-{EDGE_PS}p}} 0"]
+    previous = 0
+    for number, level in enumerate(levels):
+        if level != previous:
+            points.append(f"{moment(number, 0)} {'{vdd}' if previous else 0}")
+            points.append(f"{{start+{number}*period+{EDGE_PS}p}} {'{vdd}' if level else 0}")
+            previous = level
+    return " ".join(points)
+
+
+def clock_pwl(count):
+    points = ["0 0"]
+    for number in range(count):
+        points.append(f"{moment(number, RISE)} 0")
+        points.append(f"{{start+({number}+{RISE})*period+{EDGE_PS}p}} {{vdd}}")
+        points.append(f"{moment(number, FALL)} {{vdd}}")
+        points.append(f"{{start+({number}+{FALL})*period+{EDGE_PS}p}} 0")
+    return " ".join(points)
+
+
+# ---------------------------------------------------------------------------
+# Macro
+# ---------------------------------------------------------------------------
+
+def macro_instance():
+    """The macro on the deck's nets, with DOUT loads."""
+    ra = " ".join(f"ra{b}" for b in range(4))
+    wa = " ".join(f"wa{b}" for b in range(4))
+    din = " ".join(f"din{b}" for b in range(BITS))
+    dout = " ".join(f"dout{b}" for b in range(BITS))
+    out = [RULE, "* Macro and its output loads", RULE,
+           f"xmacro clk {ra} re {wa} we", f"+ {din}", f"+ {dout}", "+ vdd 0 illum_rf16x16"]
+    out += [f"cdout{bit} dout{bit} 0 {DOUT_LOAD_FF}f" for bit in range(BITS)]
+    out.append("")
+    return out
+
+
+def deck_header(name, title, generator, notes, includes):
+    """Title line, banner, the generator's name and the includes."""
+    out = [f"* {name}.sp  {title}", RULE, f"* {name + '.sp':<24} {title}", RULE,
+           f"* Generated by benches/{generator}; edit the generator, not this file.",
+           *notes, ""]
+    out += [f".include {path}" for path in includes]
+    out.append("")
+    return out
+
+
+MACRO_INCLUDES = ["netlists/illum_column.spice", "netlists/illum_rf16x16.spice"]
