@@ -10,7 +10,8 @@ Every deck drives the macro netlist through the sources of stimulus.py.
 from pathlib import Path
 
 from stimulus import (BITS, FAR, FALL, RISE, RULE, WORDS, MACRO_INCLUDES, cell_ic, clock_pwl,
-                      cycle_pwl, deck_header, macro_cell, macro_instance, source)
+                      cycle_pwl, deck_header, macro_cell, macro_instance, source,
+                      SENSE_OUTPUT)
 
 RAMP_START_NS = 40.0
 START_NS = 10.0
@@ -370,7 +371,7 @@ def column():
                 cycle(write=(FAR, ones)), cycle(), cycle(read=FAR),
                 cycle(write=(FAR, zeros)), cycle(), cycle(read=FAR), cycle()]
     far = macro_cell(FAR, FAR)
-    so = "xmacro.xcolumn15.xio.so"
+    so = SENSE_OUTPUT
     out = header("column", "Write, hold and read of the far cell",
                  ["* Rows 0 to 14 of column 15 store 0, so 15 read devices leak on RBL15."])
     out += body(sequence, ramp=False)

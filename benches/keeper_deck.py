@@ -6,8 +6,9 @@
 
 from pathlib import Path
 
-from stimulus import (BITS, DOUT_LOAD_FF, MACRO_INCLUDES, RULE, SOURCE_OHM, cell_ic, deck_header,
-                      latch_ic, macro_instance, source, step_pwl)
+from stimulus import (BITS, DOUT_LOAD_FF, MACRO_INCLUDES, RULE, SENSE_OUTPUT, SOURCE_OHM, cell_ic,
+                      deck_header, latch_ic, macro_cell, macro_instance, sense_path, source,
+                      step_pwl)
 
 ROWS            = 16
 READ_ROW        = 15
@@ -46,8 +47,9 @@ def deck():
 
     out += [rule, "* Clock and inputs through their source resistance", rule]
     out.append(f"* CLK stays high {HIGH_NS:g} ns, so the evaluation lasts longer than "
-               f"the {WINDOW_NS:g} ns window. Row {WRITE_ROW} is written with ones, the one")
-    out.append("* edge that a write puts on the parked write bitlines during an access.")
+               f"the {WINDOW_NS:g} ns window. Row {WRITE_ROW} is written with zeros: the")
+    out.append("* write bitline of column 14 floats high over its cell of 1 and falls, and")
+    out.append("* couples into RBL15 while the keeper alone holds it.")
     out += source("clk", clock_pwl())
     out += source("re", step_pwl(1, INPUTS_NS))
     out += source("we", step_pwl(1, INPUTS_NS))
@@ -56,7 +58,7 @@ def deck():
     for bit in range(4):
         out += source(f"wa{bit}", step_pwl(write_address[bit], INPUTS_NS))
     for bit in range(BITS):
-        out += source(f"din{bit}", step_pwl(1, INPUTS_NS))
+        out += source(f"din{bit}", step_pwl(0, INPUTS_NS))
     out.append("")
     out += macro_instance()
 
@@ -65,12 +67,12 @@ def deck():
             f"{CRITICAL_COLUMN} holds 0, so each",
             "* unselected N8 leaks from RBL15 into its Q."]
     for row in range(ROWS):
-        out.append(cell_ic(f"xmacro.xcolumn{CRITICAL_COLUMN}.xcell{row}", int(row == READ_ROW)))
+        out.append(cell_ic(macro_cell(row, CRITICAL_COLUMN), int(row == READ_ROW)))
     for column in range(CRITICAL_COLUMN):
-        out.append(cell_ic(f"xmacro.xcolumn{column}.xcell{READ_ROW}", 1))
+        out.append(cell_ic(macro_cell(READ_ROW, column), 1))
     out.append("* Each latch starts holding 1, as after an earlier read of 1.")
     for column in range(BITS):
-        out.append(latch_ic(f"xmacro.xcolumn{column}.xio.xsense", 1) + f" v(dout{column})={{vdd}}")
+        out.append(latch_ic(sense_path(column), 1) + f" v(dout{column})={{vdd}}")
     out.append("")
 
     out += [rule, "* Trip point replica", rule,
@@ -89,7 +91,7 @@ def deck():
             f".tran 10p {stop:g}n",
             ".control",
             "save v(vdd) v(clk) v(dout15) v(xmacro.rbl15) v(xmacro.rwl15) v(xmacro.wbl15)",
-            "+ v(xmacro.wbl14) v(xmacro.wwl0) v(xmacro.pre_n) v(xmacro.xcolumn15.xio.so)",
+            f"+ v(xmacro.wbl14) v(xmacro.wwl0) v(xmacro.pre_n) v({SENSE_OUTPUT})",
             "+ v(trip_rbl) v(trip_so) i(vtrip)",
             "run",
             "let supply = v(vdd)[0]",
@@ -116,13 +118,11 @@ def deck():
             "let wrong_level = dout_end_v lt 0.9 * supply",
             "let dout_changes = crossings + wrong_level",
             "",
-            "* Without the read wordline or both falling write bitlines the case is not",
+            "* Without the read wordline or the falling write bitline the case is not",
             "* the one specified, so both figures are forced to fail.",
             "let t_wbl = -1",
-            "meas tran t_wbl when v(xmacro.wbl15)=$&half rise=1",
-            "let t_wbl14 = -1",
-            "meas tran t_wbl14 when v(xmacro.wbl14)=$&half rise=1",
-            "let valid = (t_rwl gt 0) and (t_wbl gt 0) and (t_wbl14 gt 0)",
+            "meas tran t_wbl when v(xmacro.wbl14)=$&half fall=1",
+            "let valid = (t_rwl gt 0) and (t_wbl gt 0)",
             "if valid eq 0",
             "  let dout_changes = 99",
             "end",
@@ -133,7 +133,7 @@ def deck():
             "let rbl_end_v = -1",
             "meas tran rbl_end_v find v(xmacro.rbl15) at=$&t_end",
             "",
-            "* coupling into RBL15 as WBL15 rises, over the next 1 ns",
+            "* coupling into RBL15 as WBL14 falls, over the next 1 ns",
             "let t_wbl_start = t_wbl - 0.2n",
             "let t_wbl_after = t_wbl + 1n",
             "let rbl_before_v = -1",

@@ -210,11 +210,11 @@ def control():
 
     out += [RULE, "* Standby state", RULE,
             "* Every wordline, ACK, SEN, LAT and WEN stays low, PRE_N and KEEP_N stay",
-            "* high, every write bitline stays parked low, every cell keeps its value",
+            "* high, every cell keeps its value",
             "* and every latch its state.",
             "let state_errors = 0"]
     lows = ([f"v(rwl{r})" for r in ROWS] + [f"v(wwl{r})" for r in ROWS] +
-            ["v(ack)", "v(sen)", "v(lat)", "v(wen)"] + [f"v(wbl_{p})" for p in patterns])
+            ["v(ack)", "v(sen)", "v(lat)", "v(wen)"])
     highs = ["v(pre_n)", "v(keep_n)"]
     for pattern in patterns:
         for row, value in zip(ROWS, PATTERNS[pattern]):

@@ -20,11 +20,12 @@ RULE = "* " + "-" * 75
 # ---------------------------------------------------------------------------
 # Standby levels of a held cell
 # ---------------------------------------------------------------------------
-# The write bitline rests at 0 V while the macro is idle, so A of a stored 0
-# and B of a stored 1 both leak down to it. B of a stored 1 rests about
-# 0.1 V above it, held by the junction and gate leakage of N1 and N2.
-A_STORED0_V = 0.0
-B_STORED1_V = 0.1
+# The write bitline floats while the macro is idle, and A of a stored 0 and
+# B of a stored 1 settle with it. The leakage bench at typical puts A of a
+# stored 0 at 0.22 to 0.31 V and B of a stored 1 at 0.13 to 0.14 V over its
+# data patterns.
+A_STORED0_V = 0.25
+B_STORED1_V = 0.14
 
 STORED = {
     1: {"q": "{vdd}", "qb1": "0", "qb2": "0", "a": "{vdd}", "b": f"{B_STORED1_V:g}"},
@@ -38,13 +39,29 @@ def cell_ic(path, value):
     return ".ic " + " ".join(f"v({path}.{node})={level}" for node, level in levels.items())
 
 
+# Rows 0 to 3 of column 15 are the cells of the drawn slice.
+SLICE_ROWS = 4
+
+
 def macro_cell(word, bit):
     """Instance path of a transistor cell of the macro, column 15 or row 15 only."""
     if bit == FAR:
+        if word < SLICE_ROWS:
+            return f"xmacro.xcolumn15.xslice.xcell{word}"
         return f"xmacro.xcolumn15.xcell{word}"
     if word == FAR:
         return f"xmacro.xcolumn{bit}.xcell15"
     raise ValueError(f"cell {word},{bit} is a load, not a transistor cell")
+
+
+def sense_path(bit):
+    """Instance path of the sense stage of a column."""
+    if bit == FAR:
+        return "xmacro.xcolumn15.xslice.xsense"
+    return f"xmacro.xcolumn{bit}.xio.xsense"
+
+
+SENSE_OUTPUT = "xmacro.xcolumn15.xslice.so"
 
 
 def latch_ic(prefix, value):

@@ -74,14 +74,14 @@ def deck():
 
     out += [rule, "* Precondition cells, solved as operating points", rule,
             "* Written: the write wordline still high on a full-swing write bitline.",
-            "* Service: standby, with the write bitline parked low and the read",
-            "* bitline at the rail that the column's other 15 cells pull it to in the",
-            "* worst case (high for a stored 0, low for a stored 1).",
+            "* Service: standby, with both bitlines at the rail that the column's",
+            "* other 15 cells pull them to in the worst case (high for a stored 0, low",
+            "* for a stored 1).",
             "vwrite   wl_on  0 {vdd}",
             "vbl_low  bl_low 0 0",
             "xp_0_written  bl_low vdd    wl_on  wl_off vdd 0 illum_cell13t",
             "xp_1_written  vdd    bl_low wl_on  wl_off vdd 0 illum_cell13t",
-            "xp_0_service  bl_low vdd    wl_off wl_off vdd 0 illum_cell13t",
+            "xp_0_service  vdd    vdd    wl_off wl_off vdd 0 illum_cell13t",
             "xp_1_service  bl_low bl_low wl_off wl_off vdd 0 illum_cell13t"]
     # Q and both QB nodes are held at the stored value, so each operating
     # point is that state even where the cell cannot be written at the
@@ -106,8 +106,8 @@ def deck():
 
     out += [rule, "* Struck cells with their column loads", rule,
             "* Each bitline carries the junctions of 15 other cells and its wire,",
-            "* and sits on an idle precharge and keeper or write driver. The read",
-            "* bitline floats in standby, so 1 MOhm to its worst rail stands for the",
+            "* and sits on an idle precharge and keeper or write driver. Both",
+            "* bitlines float in standby, so 1 MOhm to the worst rail stands for the",
             "* leakage of the column's other 15 cells."]
     for node, polarity, value, precondition in cases():
         name = case_name(node, polarity, value, precondition)
@@ -115,6 +115,7 @@ def deck():
         out.append(f"{cell} wbl_{name} rbl_{name} wl_off wl_off vdd 0 illum_cell13t")
         out.append(f"xpc_{name} rbl_{name} pre_n keep_n so vdd 0 illum_precharge")
         out.append(f"rrbl_{name} rbl_{name} {'0' if value else 'vdd'} 1meg")
+        out.append(f"rwbl_{name} wbl_{name} {'0' if value else 'vdd'} 1meg")
         out.append(f"xdr_{name} din wen wbl_{name} vdd 0 illum_wbl_driver")
         out.append(f"xjr_{name} rbl_{name} 0 rbl_{name} 0 sg13_lv_nmos w=0.15u l=0.13u "
                    "as=0 ad=0.675p ps=0 pd=13.5u")

@@ -14,10 +14,14 @@ from pathlib import Path
 ROWS = 16
 COLUMNS = 16
 
-# Cell pitch estimate and wire capacitance
-CELL_WIDTH_UM = 4.0        # along the wordlines
-CELL_HEIGHT_UM = 2.5       # along the bitlines
+# Cell pitch of the drawn cell, and the wire capacitance estimate
+CELL_WIDTH_UM = 7.76       # along the wordlines
+CELL_HEIGHT_UM = 3.60      # along the bitlines
 WIRE_FF_PER_UM = 0.2
+
+# Rows 0 to 3 of the critical column are the drawn slice, whose extraction
+# holds their share of the bitline wire.
+SLICE_ROWS = 4
 
 # Share of a bitline's wire capacitance to ground and to each neighbour
 RBL_GROUND_SHARE = 0.6
@@ -82,12 +86,22 @@ def column_file():
     out += cap("wbl_gnd", "WBL", "VSS", bitline_ff * RBL_GROUND_SHARE)
     out += ".ends illum_column_io\n"
 
-    out += section("Critical column, 16 cells")
+    out += section("Critical column, the slice and 12 more cells")
+    out += ("* The wire of the twelve undrawn cells stays estimated, and so does the\n"
+            "* coupling to the next column's write bitline, which the slice does not hold.\n")
     out += (f".subckt illum_column RBL WBL WBL_LEFT DIN WEN PRE_N KEEP_N SEN LAT LAT_N DOUT\n"
             f"+ {rwl}\n+ {wwl}\n+ VDD VSS\n")
-    out += "xio RBL WBL WBL_LEFT DIN WEN PRE_N KEEP_N SEN LAT LAT_N DOUT VDD VSS illum_column_io\n"
-    for row in range(ROWS):
+    slice_rwl = " ".join(f"RWL{r}" for r in range(SLICE_ROWS))
+    slice_wwl = " ".join(f"WWL{r}" for r in range(SLICE_ROWS))
+    out += (f"xslice RBL WBL {slice_rwl} {slice_wwl}\n"
+            "+ DIN WEN PRE_N KEEP_N SEN LAT LAT_N DOUT VDD VSS illum_slice\n")
+    for row in range(SLICE_ROWS, ROWS):
         out += f"xcell{row} WBL RBL WWL{row} RWL{row} VDD VSS illum_cell13t\n"
+    undrawn = (ROWS - SLICE_ROWS) / ROWS
+    out += cap("rbl_gnd", "RBL", "VSS", bitline_ff * RBL_GROUND_SHARE * undrawn)
+    out += cap("rbl_wbl", "RBL", "WBL", bitline_ff * RBL_COUPLING_SHARE * undrawn)
+    out += cap("wbl_gnd", "WBL", "VSS", bitline_ff * RBL_GROUND_SHARE * undrawn)
+    out += cap("rbl_left", "RBL", "WBL_LEFT", bitline_ff * RBL_COUPLING_SHARE)
     out += ".ends illum_column\n"
 
     out += section("Column of the critical row, one cell and 15 loads")
