@@ -70,7 +70,7 @@ XN8  REN   RENB  VSS   VSS sg13_lv_nmos w=1.50u l=0.13u as=0.450p ad=0.450p ps=3
 * WEN's load: 16 enable gates of the drivers and the wire along the row
 XL1  VSS   REN   VSS   VSS sg13_lv_nmos w=44.8u l=0.13u as=13.44p ad=13.44p ps=90.2u pd=90.2u
 XL2  VDD   REN   VDD   VDD sg13_lv_pmos w=9.60u l=0.13u as=2.880p ad=2.880p ps=19.8u pd=19.8u
-XCW1 REN   VSS   cparasitic c=12.8f
+XCW1 REN   VSS   cparasitic c=24.8f
 
 * driver copy with DIN high, two inverters longer
 XP9A RX1   REN   VDD   VDD sg13_lv_pmos w=0.30u l=0.13u as=0.090p ad=0.090p ps=1.2u pd=1.2u
@@ -93,7 +93,7 @@ XN10 RBLW  RX    VSS   VSS sg13_lv_nmos w=0.60u l=0.13u as=0.180p ad=0.180p ps=1
 
 * WBL's load: 32 access junctions and the wire
 XL3  RBLW  VSS   RBLW  VSS sg13_lv_nmos w=0.30u l=0.13u as=0 ad=2.880p ps=0 pd=38.4u
-XCW2 RBLW  VSS   cparasitic c=8.0f
+XCW2 RBLW  VSS   cparasitic c=11.5f
 
 * WRD rises once the replica bitline is past half of VDD
 XP12 WRDB  RBLW  VDD   VDD sg13_lv_pmos w=0.30u l=0.13u as=0.090p ad=0.090p ps=1.2u pd=1.2u
@@ -180,7 +180,7 @@ XN25 DWL   DN    VSS   VSS sg13_lv_nmos w=0.50u l=0.13u as=0.150p ad=0.150p ps=1
 * line load, 32 access gates and the wire
 XL4  VSS   DWL   VSS   VSS sg13_lv_nmos w=4.80u l=0.13u as=1.440p ad=1.440p ps=10.2u pd=10.2u
 XL5  VSS   DWL   VSS   VSS sg13_lv_nmos w=4.80u l=0.13u as=1.440p ad=1.440p ps=10.2u pd=10.2u
-XCW3 DWL   VSS   cparasitic c=12.8f
+XCW3 DWL   VSS   cparasitic c=24.8f
 
 * ---------------------------------------------------------------------------
 * Dummy line detector
