@@ -302,7 +302,13 @@ def write():
             "let qb_fall_ns = qb_fall * 1e9",
             # The bootstrapped rail is the highest gate voltage in the macro.
             "let vb_peak = 0",
-            "meas tran vb_peak max v(xmacro.vb) from=$&t_first to=$&t_second"]
+            "meas tran vb_peak max v(xmacro.vb) from=$&t_first to=$&t_second",
+            # A write of 1 that never reaches mid-rail reads the rail at the
+            # end of its cycle.
+            "let t_q50 = t_second",
+            f"meas tran t_q50 when v({far}.q)=$&half td=$&t_first rise=1",
+            "let vb_at_q50 = 0",
+            "meas tran vb_at_q50 find v(xmacro.vb) at=$&t_q50"]
     # Released after its write of 0, the far cell must keep 0 through the idle
     # cycle with A and B low (the write bitline returns only after WWL falls).
     out += sample("q_idle", f"{far}.q", 3, 0.9)
@@ -314,6 +320,7 @@ def write():
             "echo \"peak_b_v = $&peak_b\"",
             "echo \"qb_fall_ns = $&qb_fall_ns\"",
             "echo \"vb_peak_v = $&vb_peak\"",
+            "echo \"vb_at_q50_v = $&vb_at_q50\"",
             "echo \"release_a_v = $&a_idle\"",
             "echo \"release_b_v = $&b_idle\"",
             "echo \"release_errors = $&release_errors\"",

@@ -91,12 +91,12 @@ def netlist():
             "rre    re_src    re    1k",
             "rwe    we_src    we    1k"]
     out += [f"r{port}a{bit}   addr_src  {port}a{bit}   1k" for port in "rw" for bit in range(4)]
-    out += ["xclock clk re we ack pre_n sen keep_n lat lat_n wen dwl vdd_clock 0 illum_clock",
+    out += ["xclock clk re we ck ack pre_n sen keep_n lat lat_n wen dwl vdd_clock 0 illum_clock",
             f"xread_decoder  ra0 ra1 ra2 ra3 re ack", f"+ {rwl}",
             "+ vdd_read_decoder vdd_read_decoder 0 illum_row_decoder",
-            f"xwrite_decoder wa0 wa1 wa2 wa3 we ack", f"+ {wwl}",
-            "+ vb vdd_write_decoder 0 illum_row_decoder",
-            "xboost dwl we vb vdd_boost 0 illum_wwl_boost",
+            f"xwrite_decoder wa0 wa1 wa2 wa3 we ck", f"+ {wwl}",
+            "+ vb vdd_write_decoder 0 illum_write_decoder",
+            "xboost ck dwl we vb vdd_boost 0 illum_wwl_boost",
             "xvb_wire     vb     0 cparasitic c=8.00f"]
     out += [f"x{net}_wire {net} 0 cparasitic c=12.80f"
             for net in ("pre_n", "keep_n", "sen", "lat", "lat_n", "wen")]

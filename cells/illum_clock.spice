@@ -6,7 +6,7 @@
 * NMOS, and the falling edges are left fast.
 * Junctions are as = ad = W x 0.3 um and ps = pd = 2 x (W + 0.3 um).
 
-.subckt illum_clock CLK RE WE ACK PRE_N SEN KEEP_N LAT LAT_N WEN DWL VDD VSS
+.subckt illum_clock CLK RE WE CK ACK PRE_N SEN KEEP_N LAT LAT_N WEN DWL VDD VSS
 
 * ---------------------------------------------------------------------------
 * Clock input and CK
@@ -15,8 +15,10 @@ XP1  CLKB  CLK   VDD   VDD sg13_lv_pmos w=1.00u l=0.13u as=0.300p ad=0.300p ps=2
 XN1A CLKB  CLK   N1S   VSS sg13_lv_nmos w=1.20u l=0.13u as=0.360p ad=0.360p ps=3.0u pd=3.0u
 XN1B N1S   CLK   VSS   VSS sg13_lv_nmos w=1.20u l=0.13u as=0.360p ad=0.360p ps=3.0u pd=3.0u
 
-XP2  CK    CLKB  VDD   VDD sg13_lv_pmos w=0.60u l=0.35u as=0.180p ad=0.180p ps=1.8u pd=1.8u
-XN2  CK    CLKB  VSS   VSS sg13_lv_nmos w=0.30u l=0.13u as=0.090p ad=0.090p ps=1.2u pd=1.2u
+* CK times the write wordlines, the dummy wordline and the kick detector.
+XP2A CK    CLKB  P2S   VDD sg13_lv_pmos w=1.50u l=0.18u as=0.450p ad=0.450p ps=3.6u pd=3.6u
+XP2B P2S   CLKB  VDD   VDD sg13_lv_pmos w=1.50u l=0.18u as=0.450p ad=0.450p ps=3.6u pd=3.6u
+XN2  CK    CLKB  VSS   VSS sg13_lv_nmos w=0.60u l=0.13u as=0.180p ad=0.180p ps=1.8u pd=1.8u
 
 * SEN opens the 16 sense footers for the whole high phase, so SO is settled
 * before the latch opens. SO holds its level for the few stages between the
@@ -68,16 +70,16 @@ XP8B P8S   RENB  VDD   VDD sg13_lv_pmos w=4.00u l=0.18u as=1.200p ad=1.200p ps=8
 XN8  REN   RENB  VSS   VSS sg13_lv_nmos w=1.50u l=0.13u as=0.450p ad=0.450p ps=3.6u pd=3.6u
 
 * WEN's load: 16 enable gates of the drivers and the wire along the row
-XL1  VSS   REN   VSS   VSS sg13_lv_nmos w=44.8u l=0.13u as=13.44p ad=13.44p ps=90.2u pd=90.2u
+XL1  VSS   REN   VSS   VSS sg13_lv_nmos w=28.8u l=0.13u as=8.640p ad=8.640p ps=58.2u pd=58.2u
 XL2  VDD   REN   VDD   VDD sg13_lv_pmos w=9.60u l=0.13u as=2.880p ad=2.880p ps=19.8u pd=19.8u
 XCW1 REN   VSS   cparasitic c=24.8f
 
 * driver copy with DIN high, two inverters longer
 XP9A RX1   REN   VDD   VDD sg13_lv_pmos w=0.30u l=0.13u as=0.090p ad=0.090p ps=1.2u pd=1.2u
 XP9B RX1   VDD   VDD   VDD sg13_lv_pmos w=0.30u l=0.13u as=0.090p ad=0.090p ps=1.2u pd=1.2u
-XN9A RX1   REN   N9S   VSS sg13_lv_nmos w=0.80u l=0.13u as=0.240p ad=0.240p ps=2.2u pd=2.2u
-XN9B N9S   REN   N9T   VSS sg13_lv_nmos w=0.80u l=0.13u as=0.240p ad=0.240p ps=2.2u pd=2.2u
-XN9C N9T   VDD   VSS   VSS sg13_lv_nmos w=0.80u l=0.13u as=0.240p ad=0.240p ps=2.2u pd=2.2u
+XN9A RX1   REN   N9S   VSS sg13_lv_nmos w=0.50u l=0.13u as=0.150p ad=0.150p ps=1.6u pd=1.6u
+XN9B N9S   REN   N9T   VSS sg13_lv_nmos w=0.50u l=0.13u as=0.150p ad=0.150p ps=1.6u pd=1.6u
+XN9C N9T   VDD   VSS   VSS sg13_lv_nmos w=0.50u l=0.13u as=0.150p ad=0.150p ps=1.6u pd=1.6u
 
 XP9C RX2   RX1   P9S   VDD sg13_lv_pmos w=0.60u l=0.18u as=0.180p ad=0.180p ps=1.8u pd=1.8u
 XP9D P9S   RX1   VDD   VDD sg13_lv_pmos w=0.60u l=0.18u as=0.180p ad=0.180p ps=1.8u pd=1.8u
@@ -162,17 +164,17 @@ XN21B N21S ACK   VSS   VSS sg13_lv_nmos w=1.00u l=0.13u as=0.300p ad=0.300p ps=2
 * ---------------------------------------------------------------------------
 * Dummy write wordline
 * ---------------------------------------------------------------------------
-* Replica of the decoder's NAND3 and wordline inverter on ACK. The whole
-* NMOS stack is gated by ACK to keep its standby leakage low, and two PMOS
+* Replica of the write decoder's NAND3 and wordline inverter on CK. The
+* whole NMOS stack is gated by CK to keep its standby leakage low, and two PMOS
 * are held off so that the rising edge, which times the release, has one
 * PMOS as in the decoder. The inverter's NMOS is kept weak so the dummy line
 * falls no sooner than the far end of a real write wordline.
-XP24A DN   ACK   VDD   VDD sg13_lv_pmos w=0.60u l=0.13u as=0.180p ad=0.180p ps=1.8u pd=1.8u
+XP24A DN   CK    VDD   VDD sg13_lv_pmos w=0.60u l=0.13u as=0.180p ad=0.180p ps=1.8u pd=1.8u
 XP24B DN   VDD   VDD   VDD sg13_lv_pmos w=0.60u l=0.13u as=0.180p ad=0.180p ps=1.8u pd=1.8u
 XP24C DN   VDD   VDD   VDD sg13_lv_pmos w=0.60u l=0.13u as=0.180p ad=0.180p ps=1.8u pd=1.8u
-XN24A DN   ACK   N24S  VSS sg13_lv_nmos w=0.60u l=0.13u as=0.180p ad=0.180p ps=1.8u pd=1.8u
-XN24B N24S ACK   N24T  VSS sg13_lv_nmos w=0.60u l=0.13u as=0.180p ad=0.180p ps=1.8u pd=1.8u
-XN24C N24T ACK   VSS   VSS sg13_lv_nmos w=0.60u l=0.13u as=0.180p ad=0.180p ps=1.8u pd=1.8u
+XN24A DN   CK    N24S  VSS sg13_lv_nmos w=0.60u l=0.13u as=0.180p ad=0.180p ps=1.8u pd=1.8u
+XN24B N24S CK    N24T  VSS sg13_lv_nmos w=0.60u l=0.13u as=0.180p ad=0.180p ps=1.8u pd=1.8u
+XN24C N24T CK    VSS   VSS sg13_lv_nmos w=0.60u l=0.13u as=0.180p ad=0.180p ps=1.8u pd=1.8u
 
 XP25 DWL   DN    VDD   VDD sg13_lv_pmos w=0.50u l=0.50u as=0.150p ad=0.150p ps=1.6u pd=1.6u
 XN25 DWL   DN    VSS   VSS sg13_lv_nmos w=0.50u l=0.13u as=0.150p ad=0.150p ps=1.6u pd=1.6u

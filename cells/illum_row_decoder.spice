@@ -107,8 +107,8 @@ XNGCK    GCK     GCKB    VSS     VSS  sg13_lv_nmos w=1.20u l=0.13u as=0.360p ad=
 * NAND3 of GCK and the two predecoded lines, with a 2x NMOS for its stack.
 * The driver PMOS lifts 16 access gates and about 13 fF of wire. Every
 * unselected row leaves it off, so it is 0.35 um long to keep the leakage
-* of the 16 drivers down. Its source and well are on VWL, which is VDD for
-* the read port and the bootstrapped rail for the write port.
+* of the 16 drivers down. Its source and well are on VWL, which is VDD at
+* the read port. The write port has its own decoder on the boosted rail.
 XPC0     ROW0B   GCK     VDD     VDD  sg13_lv_pmos w=0.30u l=0.13u as=0.090p ad=0.090p ps=1.20u pd=1.20u
 XPL0     ROW0B   LO0     VDD     VDD  sg13_lv_pmos w=0.30u l=0.13u as=0.090p ad=0.090p ps=1.20u pd=1.20u
 XPH0     ROW0B   HI0     VDD     VDD  sg13_lv_pmos w=0.30u l=0.13u as=0.090p ad=0.090p ps=1.20u pd=1.20u

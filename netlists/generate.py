@@ -142,10 +142,10 @@ def macro_file():
     out += f"\n.subckt illum_rf16x16 CLK {ra} RE {wa} WE\n+ {din}\n+ {dout}\n+ VDD VSS\n"
 
     out += section("Clock buffer and decoders")
-    out += "xclock CLK RE WE ACK PRE_N SEN KEEP_N LAT LAT_N WEN DWL VDD VSS illum_clock\n"
+    out += "xclock CLK RE WE CK ACK PRE_N SEN KEEP_N LAT LAT_N WEN DWL VDD VSS illum_clock\n"
     out += f"xread_decoder  {ra} RE ACK {rwl} VDD VDD VSS illum_row_decoder\n"
-    out += f"xwrite_decoder {wa} WE ACK {wwl} VB VDD VSS illum_row_decoder\n"
-    out += "xboost DWL WE VB VDD VSS illum_wwl_boost\n"
+    out += f"xwrite_decoder {wa} WE CK {wwl} VB VDD VSS illum_write_decoder\n"
+    out += "xboost CK DWL WE VB VDD VSS illum_wwl_boost\n"
     for net in ("PRE_N", "KEEP_N", "SEN", "LAT", "LAT_N", "WEN"):
         out += cap(f"{net.lower()}_wire", net, "VSS", global_ff)
     # The boosted rail runs past the 16 write-wordline drivers.
