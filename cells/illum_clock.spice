@@ -111,16 +111,16 @@ XN13 WRD   WRDB  VSS   VSS sg13_lv_nmos w=0.30u l=0.13u as=0.090p ad=0.090p ps=1
 * PRE_N is low from the rising clock edge until WRD, and high while the
 * clock is low. PC = NOR(CLKB, WRD) starts the pulse one stage after CLKB.
 * CLKB drives two of its series PMOS, so two are off in standby.
-XP14A P14S CLKB  VDD   VDD sg13_lv_pmos w=3.00u l=0.18u as=0.900p ad=0.900p ps=6.6u pd=6.6u
-XP14B P14T CLKB  P14S  VDD sg13_lv_pmos w=3.00u l=0.18u as=0.900p ad=0.900p ps=6.6u pd=6.6u
-XP14C PC   WRD   P14T  VDD sg13_lv_pmos w=3.00u l=0.13u as=0.900p ad=0.900p ps=6.6u pd=6.6u
+XP14A P14S CLKB  VDD   VDD sg13_lv_pmos w=2.00u l=0.18u as=0.600p ad=0.600p ps=4.6u pd=4.6u
+XP14B P14T CLKB  P14S  VDD sg13_lv_pmos w=2.00u l=0.18u as=0.600p ad=0.600p ps=4.6u pd=4.6u
+XP14C PC   WRD   P14T  VDD sg13_lv_pmos w=2.00u l=0.13u as=0.600p ad=0.600p ps=4.6u pd=4.6u
 XN14A PC   CLKB  VSS   VSS sg13_lv_nmos w=1.00u l=0.13u as=0.300p ad=0.300p ps=2.6u pd=2.6u
 XN14B PC   WRD   VSS   VSS sg13_lv_nmos w=1.00u l=0.13u as=0.300p ad=0.300p ps=2.6u pd=2.6u
 
-* 16 precharge stacks and the wire, about 80 fF
-XP16 PRE_N PC    VDD   VDD sg13_lv_pmos w=6.00u l=0.13u as=1.800p ad=1.800p ps=12.6u pd=12.6u
-XN16A PRE_N PC   N16S  VSS sg13_lv_nmos w=3.00u l=0.13u as=0.900p ad=0.900p ps=6.6u pd=6.6u
-XN16B N16S PC    VSS   VSS sg13_lv_nmos w=3.00u l=0.13u as=0.900p ad=0.900p ps=6.6u pd=6.6u
+* 16 precharge stacks and the wire, about 90 fF
+XP16 PRE_N PC    VDD   VDD sg13_lv_pmos w=5.00u l=0.13u as=1.500p ad=1.500p ps=10.6u pd=10.6u
+XN16A PRE_N PC   N16S  VSS sg13_lv_nmos w=2.00u l=0.13u as=0.600p ad=0.600p ps=4.6u pd=4.6u
+XN16B N16S PC    VSS   VSS sg13_lv_nmos w=2.00u l=0.13u as=0.600p ad=0.600p ps=4.6u pd=4.6u
 
 * ---------------------------------------------------------------------------
 * Access clock

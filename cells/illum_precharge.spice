@@ -12,8 +12,8 @@
 * ---------------------------------------------------------------------------
 * Restores about 25 fF from ground inside the pulse at slow, 0.9 V, -40 C.
 * Stacked, so its off-current cannot lift a floating RBL of zeros.
-XP1 RBL PRE_N P1S VDD sg13_lv_pmos w=1.50u l=0.25u as=0.450p ad=0.450p ps=3.6u pd=3.6u
-XP2 P1S PRE_N VDD VDD sg13_lv_pmos w=1.50u l=0.25u as=0.450p ad=0.450p ps=3.6u pd=3.6u
+XP1 RBL PRE_N P1S VDD sg13_lv_pmos w=1.00u l=0.25u as=0.300p ad=0.300p ps=2.6u pd=2.6u
+XP2 P1S PRE_N VDD VDD sg13_lv_pmos w=1.00u l=0.25u as=0.300p ad=0.300p ps=2.6u pd=2.6u
 
 * ---------------------------------------------------------------------------
 * Keeper

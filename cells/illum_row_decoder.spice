@@ -93,29 +93,35 @@ XNHI3T   HI3T    HI3B    VSS     VSS  sg13_lv_nmos w=0.30u l=0.13u as=0.090p ad=
 * Gated clock
 * ---------------------------------------------------------------------------
 * GCK = CK and EN drives the 16 row gates. Its PMOS sets the wordline
-* rise through them and is 3 um, at 0.18 um to halve its off-current.
+* rise through them and is 3 um, at 0.18 um to halve its off-current. CK
+* drives two of the NAND's series NMOS, so two are off in standby.
 XPCK     GCKB    CK      VDD     VDD  sg13_lv_pmos w=0.60u l=0.13u as=0.180p ad=0.180p ps=1.80u pd=1.80u
 XPEN     GCKB    EN      VDD     VDD  sg13_lv_pmos w=0.60u l=0.13u as=0.180p ad=0.180p ps=1.80u pd=1.80u
-XNCK     GCKB    CK      GCKS    VSS  sg13_lv_nmos w=0.60u l=0.13u as=0.180p ad=0.180p ps=1.80u pd=1.80u
-XNEN     GCKS    EN      VSS     VSS  sg13_lv_nmos w=0.60u l=0.13u as=0.180p ad=0.180p ps=1.80u pd=1.80u
+XNCK     GCKB    CK      GCKS    VSS  sg13_lv_nmos w=0.80u l=0.13u as=0.240p ad=0.240p ps=2.20u pd=2.20u
+XNCK2    GCKS    CK      GCKT    VSS  sg13_lv_nmos w=0.80u l=0.13u as=0.240p ad=0.240p ps=2.20u pd=2.20u
+XNEN     GCKT    EN      VSS     VSS  sg13_lv_nmos w=0.80u l=0.13u as=0.240p ad=0.240p ps=2.20u pd=2.20u
 XPGCK    GCK     GCKB    VDD     VDD  sg13_lv_pmos w=3.00u l=0.18u as=0.900p ad=0.900p ps=6.60u pd=6.60u
 XNGCK    GCK     GCKB    VSS     VSS  sg13_lv_nmos w=1.20u l=0.13u as=0.360p ad=0.360p ps=3.00u pd=3.00u
+
+* Driver header, on while GCKB is low
+XPHD     VH      GCKB    VWL     VWL  sg13_lv_pmos w=4.00u l=0.18u as=1.200p ad=1.200p ps=8.60u pd=8.60u
 
 * ---------------------------------------------------------------------------
 * Row gates and wordline drivers
 * ---------------------------------------------------------------------------
 * NAND3 of GCK and the two predecoded lines, with a 2x NMOS for its stack.
-* The driver PMOS lifts 16 access gates and about 13 fF of wire. Every
-* unselected row leaves it off, so it is 0.35 um long to keep the leakage
-* of the 16 drivers down. Its source and well are on VWL, which is VDD at
-* the read port. The write port has its own decoder on the boosted rail.
+* The driver PMOS lifts 16 access gates and about 25 fF of wire. Its source
+* is VH, which the header below connects to VWL only while GCK may select
+* a row, so the 16 drivers that are off in standby leak through one off
+* header. The wells stay on VWL, which is VDD at the read port. The write
+* port has its own decoder on the boosted rail.
 XPC0     ROW0B   GCK     VDD     VDD  sg13_lv_pmos w=0.30u l=0.13u as=0.090p ad=0.090p ps=1.20u pd=1.20u
 XPL0     ROW0B   LO0     VDD     VDD  sg13_lv_pmos w=0.30u l=0.13u as=0.090p ad=0.090p ps=1.20u pd=1.20u
 XPH0     ROW0B   HI0     VDD     VDD  sg13_lv_pmos w=0.30u l=0.13u as=0.090p ad=0.090p ps=1.20u pd=1.20u
 XNC0     ROW0B   GCK     ROW0S1  VSS  sg13_lv_nmos w=0.60u l=0.13u as=0.180p ad=0.180p ps=1.80u pd=1.80u
 XNL0     ROW0S1  LO0     ROW0S2  VSS  sg13_lv_nmos w=0.60u l=0.13u as=0.180p ad=0.180p ps=1.80u pd=1.80u
 XNH0     ROW0S2  HI0     VSS     VSS  sg13_lv_nmos w=0.60u l=0.13u as=0.180p ad=0.180p ps=1.80u pd=1.80u
-XPW0     WL0     ROW0B   VWL     VWL  sg13_lv_pmos w=1.20u l=0.35u as=0.360p ad=0.360p ps=3.00u pd=3.00u
+XPW0     WL0     ROW0B   VH      VWL  sg13_lv_pmos w=1.20u l=0.18u as=0.360p ad=0.360p ps=3.00u pd=3.00u
 XNW0     WL0     ROW0B   VSS     VSS  sg13_lv_nmos w=0.80u l=0.13u as=0.240p ad=0.240p ps=2.20u pd=2.20u
 
 XPC1     ROW1B   GCK     VDD     VDD  sg13_lv_pmos w=0.30u l=0.13u as=0.090p ad=0.090p ps=1.20u pd=1.20u
@@ -124,7 +130,7 @@ XPH1     ROW1B   HI0     VDD     VDD  sg13_lv_pmos w=0.30u l=0.13u as=0.090p ad=
 XNC1     ROW1B   GCK     ROW1S1  VSS  sg13_lv_nmos w=0.60u l=0.13u as=0.180p ad=0.180p ps=1.80u pd=1.80u
 XNL1     ROW1S1  LO1     ROW1S2  VSS  sg13_lv_nmos w=0.60u l=0.13u as=0.180p ad=0.180p ps=1.80u pd=1.80u
 XNH1     ROW1S2  HI0     VSS     VSS  sg13_lv_nmos w=0.60u l=0.13u as=0.180p ad=0.180p ps=1.80u pd=1.80u
-XPW1     WL1     ROW1B   VWL     VWL  sg13_lv_pmos w=1.20u l=0.35u as=0.360p ad=0.360p ps=3.00u pd=3.00u
+XPW1     WL1     ROW1B   VH      VWL  sg13_lv_pmos w=1.20u l=0.18u as=0.360p ad=0.360p ps=3.00u pd=3.00u
 XNW1     WL1     ROW1B   VSS     VSS  sg13_lv_nmos w=0.80u l=0.13u as=0.240p ad=0.240p ps=2.20u pd=2.20u
 
 XPC2     ROW2B   GCK     VDD     VDD  sg13_lv_pmos w=0.30u l=0.13u as=0.090p ad=0.090p ps=1.20u pd=1.20u
@@ -133,7 +139,7 @@ XPH2     ROW2B   HI0     VDD     VDD  sg13_lv_pmos w=0.30u l=0.13u as=0.090p ad=
 XNC2     ROW2B   GCK     ROW2S1  VSS  sg13_lv_nmos w=0.60u l=0.13u as=0.180p ad=0.180p ps=1.80u pd=1.80u
 XNL2     ROW2S1  LO2     ROW2S2  VSS  sg13_lv_nmos w=0.60u l=0.13u as=0.180p ad=0.180p ps=1.80u pd=1.80u
 XNH2     ROW2S2  HI0     VSS     VSS  sg13_lv_nmos w=0.60u l=0.13u as=0.180p ad=0.180p ps=1.80u pd=1.80u
-XPW2     WL2     ROW2B   VWL     VWL  sg13_lv_pmos w=1.20u l=0.35u as=0.360p ad=0.360p ps=3.00u pd=3.00u
+XPW2     WL2     ROW2B   VH      VWL  sg13_lv_pmos w=1.20u l=0.18u as=0.360p ad=0.360p ps=3.00u pd=3.00u
 XNW2     WL2     ROW2B   VSS     VSS  sg13_lv_nmos w=0.80u l=0.13u as=0.240p ad=0.240p ps=2.20u pd=2.20u
 
 XPC3     ROW3B   GCK     VDD     VDD  sg13_lv_pmos w=0.30u l=0.13u as=0.090p ad=0.090p ps=1.20u pd=1.20u
@@ -142,7 +148,7 @@ XPH3     ROW3B   HI0     VDD     VDD  sg13_lv_pmos w=0.30u l=0.13u as=0.090p ad=
 XNC3     ROW3B   GCK     ROW3S1  VSS  sg13_lv_nmos w=0.60u l=0.13u as=0.180p ad=0.180p ps=1.80u pd=1.80u
 XNL3     ROW3S1  LO3     ROW3S2  VSS  sg13_lv_nmos w=0.60u l=0.13u as=0.180p ad=0.180p ps=1.80u pd=1.80u
 XNH3     ROW3S2  HI0     VSS     VSS  sg13_lv_nmos w=0.60u l=0.13u as=0.180p ad=0.180p ps=1.80u pd=1.80u
-XPW3     WL3     ROW3B   VWL     VWL  sg13_lv_pmos w=1.20u l=0.35u as=0.360p ad=0.360p ps=3.00u pd=3.00u
+XPW3     WL3     ROW3B   VH      VWL  sg13_lv_pmos w=1.20u l=0.18u as=0.360p ad=0.360p ps=3.00u pd=3.00u
 XNW3     WL3     ROW3B   VSS     VSS  sg13_lv_nmos w=0.80u l=0.13u as=0.240p ad=0.240p ps=2.20u pd=2.20u
 
 XPC4     ROW4B   GCK     VDD     VDD  sg13_lv_pmos w=0.30u l=0.13u as=0.090p ad=0.090p ps=1.20u pd=1.20u
@@ -151,7 +157,7 @@ XPH4     ROW4B   HI1     VDD     VDD  sg13_lv_pmos w=0.30u l=0.13u as=0.090p ad=
 XNC4     ROW4B   GCK     ROW4S1  VSS  sg13_lv_nmos w=0.60u l=0.13u as=0.180p ad=0.180p ps=1.80u pd=1.80u
 XNL4     ROW4S1  LO0     ROW4S2  VSS  sg13_lv_nmos w=0.60u l=0.13u as=0.180p ad=0.180p ps=1.80u pd=1.80u
 XNH4     ROW4S2  HI1     VSS     VSS  sg13_lv_nmos w=0.60u l=0.13u as=0.180p ad=0.180p ps=1.80u pd=1.80u
-XPW4     WL4     ROW4B   VWL     VWL  sg13_lv_pmos w=1.20u l=0.35u as=0.360p ad=0.360p ps=3.00u pd=3.00u
+XPW4     WL4     ROW4B   VH      VWL  sg13_lv_pmos w=1.20u l=0.18u as=0.360p ad=0.360p ps=3.00u pd=3.00u
 XNW4     WL4     ROW4B   VSS     VSS  sg13_lv_nmos w=0.80u l=0.13u as=0.240p ad=0.240p ps=2.20u pd=2.20u
 
 XPC5     ROW5B   GCK     VDD     VDD  sg13_lv_pmos w=0.30u l=0.13u as=0.090p ad=0.090p ps=1.20u pd=1.20u
@@ -160,7 +166,7 @@ XPH5     ROW5B   HI1     VDD     VDD  sg13_lv_pmos w=0.30u l=0.13u as=0.090p ad=
 XNC5     ROW5B   GCK     ROW5S1  VSS  sg13_lv_nmos w=0.60u l=0.13u as=0.180p ad=0.180p ps=1.80u pd=1.80u
 XNL5     ROW5S1  LO1     ROW5S2  VSS  sg13_lv_nmos w=0.60u l=0.13u as=0.180p ad=0.180p ps=1.80u pd=1.80u
 XNH5     ROW5S2  HI1     VSS     VSS  sg13_lv_nmos w=0.60u l=0.13u as=0.180p ad=0.180p ps=1.80u pd=1.80u
-XPW5     WL5     ROW5B   VWL     VWL  sg13_lv_pmos w=1.20u l=0.35u as=0.360p ad=0.360p ps=3.00u pd=3.00u
+XPW5     WL5     ROW5B   VH      VWL  sg13_lv_pmos w=1.20u l=0.18u as=0.360p ad=0.360p ps=3.00u pd=3.00u
 XNW5     WL5     ROW5B   VSS     VSS  sg13_lv_nmos w=0.80u l=0.13u as=0.240p ad=0.240p ps=2.20u pd=2.20u
 
 XPC6     ROW6B   GCK     VDD     VDD  sg13_lv_pmos w=0.30u l=0.13u as=0.090p ad=0.090p ps=1.20u pd=1.20u
@@ -169,7 +175,7 @@ XPH6     ROW6B   HI1     VDD     VDD  sg13_lv_pmos w=0.30u l=0.13u as=0.090p ad=
 XNC6     ROW6B   GCK     ROW6S1  VSS  sg13_lv_nmos w=0.60u l=0.13u as=0.180p ad=0.180p ps=1.80u pd=1.80u
 XNL6     ROW6S1  LO2     ROW6S2  VSS  sg13_lv_nmos w=0.60u l=0.13u as=0.180p ad=0.180p ps=1.80u pd=1.80u
 XNH6     ROW6S2  HI1     VSS     VSS  sg13_lv_nmos w=0.60u l=0.13u as=0.180p ad=0.180p ps=1.80u pd=1.80u
-XPW6     WL6     ROW6B   VWL     VWL  sg13_lv_pmos w=1.20u l=0.35u as=0.360p ad=0.360p ps=3.00u pd=3.00u
+XPW6     WL6     ROW6B   VH      VWL  sg13_lv_pmos w=1.20u l=0.18u as=0.360p ad=0.360p ps=3.00u pd=3.00u
 XNW6     WL6     ROW6B   VSS     VSS  sg13_lv_nmos w=0.80u l=0.13u as=0.240p ad=0.240p ps=2.20u pd=2.20u
 
 XPC7     ROW7B   GCK     VDD     VDD  sg13_lv_pmos w=0.30u l=0.13u as=0.090p ad=0.090p ps=1.20u pd=1.20u
@@ -178,7 +184,7 @@ XPH7     ROW7B   HI1     VDD     VDD  sg13_lv_pmos w=0.30u l=0.13u as=0.090p ad=
 XNC7     ROW7B   GCK     ROW7S1  VSS  sg13_lv_nmos w=0.60u l=0.13u as=0.180p ad=0.180p ps=1.80u pd=1.80u
 XNL7     ROW7S1  LO3     ROW7S2  VSS  sg13_lv_nmos w=0.60u l=0.13u as=0.180p ad=0.180p ps=1.80u pd=1.80u
 XNH7     ROW7S2  HI1     VSS     VSS  sg13_lv_nmos w=0.60u l=0.13u as=0.180p ad=0.180p ps=1.80u pd=1.80u
-XPW7     WL7     ROW7B   VWL     VWL  sg13_lv_pmos w=1.20u l=0.35u as=0.360p ad=0.360p ps=3.00u pd=3.00u
+XPW7     WL7     ROW7B   VH      VWL  sg13_lv_pmos w=1.20u l=0.18u as=0.360p ad=0.360p ps=3.00u pd=3.00u
 XNW7     WL7     ROW7B   VSS     VSS  sg13_lv_nmos w=0.80u l=0.13u as=0.240p ad=0.240p ps=2.20u pd=2.20u
 
 XPC8     ROW8B   GCK     VDD     VDD  sg13_lv_pmos w=0.30u l=0.13u as=0.090p ad=0.090p ps=1.20u pd=1.20u
@@ -187,7 +193,7 @@ XPH8     ROW8B   HI2     VDD     VDD  sg13_lv_pmos w=0.30u l=0.13u as=0.090p ad=
 XNC8     ROW8B   GCK     ROW8S1  VSS  sg13_lv_nmos w=0.60u l=0.13u as=0.180p ad=0.180p ps=1.80u pd=1.80u
 XNL8     ROW8S1  LO0     ROW8S2  VSS  sg13_lv_nmos w=0.60u l=0.13u as=0.180p ad=0.180p ps=1.80u pd=1.80u
 XNH8     ROW8S2  HI2     VSS     VSS  sg13_lv_nmos w=0.60u l=0.13u as=0.180p ad=0.180p ps=1.80u pd=1.80u
-XPW8     WL8     ROW8B   VWL     VWL  sg13_lv_pmos w=1.20u l=0.35u as=0.360p ad=0.360p ps=3.00u pd=3.00u
+XPW8     WL8     ROW8B   VH      VWL  sg13_lv_pmos w=1.20u l=0.18u as=0.360p ad=0.360p ps=3.00u pd=3.00u
 XNW8     WL8     ROW8B   VSS     VSS  sg13_lv_nmos w=0.80u l=0.13u as=0.240p ad=0.240p ps=2.20u pd=2.20u
 
 XPC9     ROW9B   GCK     VDD     VDD  sg13_lv_pmos w=0.30u l=0.13u as=0.090p ad=0.090p ps=1.20u pd=1.20u
@@ -196,7 +202,7 @@ XPH9     ROW9B   HI2     VDD     VDD  sg13_lv_pmos w=0.30u l=0.13u as=0.090p ad=
 XNC9     ROW9B   GCK     ROW9S1  VSS  sg13_lv_nmos w=0.60u l=0.13u as=0.180p ad=0.180p ps=1.80u pd=1.80u
 XNL9     ROW9S1  LO1     ROW9S2  VSS  sg13_lv_nmos w=0.60u l=0.13u as=0.180p ad=0.180p ps=1.80u pd=1.80u
 XNH9     ROW9S2  HI2     VSS     VSS  sg13_lv_nmos w=0.60u l=0.13u as=0.180p ad=0.180p ps=1.80u pd=1.80u
-XPW9     WL9     ROW9B   VWL     VWL  sg13_lv_pmos w=1.20u l=0.35u as=0.360p ad=0.360p ps=3.00u pd=3.00u
+XPW9     WL9     ROW9B   VH      VWL  sg13_lv_pmos w=1.20u l=0.18u as=0.360p ad=0.360p ps=3.00u pd=3.00u
 XNW9     WL9     ROW9B   VSS     VSS  sg13_lv_nmos w=0.80u l=0.13u as=0.240p ad=0.240p ps=2.20u pd=2.20u
 
 XPC10    ROW10B  GCK     VDD     VDD  sg13_lv_pmos w=0.30u l=0.13u as=0.090p ad=0.090p ps=1.20u pd=1.20u
@@ -205,7 +211,7 @@ XPH10    ROW10B  HI2     VDD     VDD  sg13_lv_pmos w=0.30u l=0.13u as=0.090p ad=
 XNC10    ROW10B  GCK     ROW10S1 VSS  sg13_lv_nmos w=0.60u l=0.13u as=0.180p ad=0.180p ps=1.80u pd=1.80u
 XNL10    ROW10S1 LO2     ROW10S2 VSS  sg13_lv_nmos w=0.60u l=0.13u as=0.180p ad=0.180p ps=1.80u pd=1.80u
 XNH10    ROW10S2 HI2     VSS     VSS  sg13_lv_nmos w=0.60u l=0.13u as=0.180p ad=0.180p ps=1.80u pd=1.80u
-XPW10    WL10    ROW10B  VWL     VWL  sg13_lv_pmos w=1.20u l=0.35u as=0.360p ad=0.360p ps=3.00u pd=3.00u
+XPW10    WL10    ROW10B  VH      VWL  sg13_lv_pmos w=1.20u l=0.18u as=0.360p ad=0.360p ps=3.00u pd=3.00u
 XNW10    WL10    ROW10B  VSS     VSS  sg13_lv_nmos w=0.80u l=0.13u as=0.240p ad=0.240p ps=2.20u pd=2.20u
 
 XPC11    ROW11B  GCK     VDD     VDD  sg13_lv_pmos w=0.30u l=0.13u as=0.090p ad=0.090p ps=1.20u pd=1.20u
@@ -214,7 +220,7 @@ XPH11    ROW11B  HI2     VDD     VDD  sg13_lv_pmos w=0.30u l=0.13u as=0.090p ad=
 XNC11    ROW11B  GCK     ROW11S1 VSS  sg13_lv_nmos w=0.60u l=0.13u as=0.180p ad=0.180p ps=1.80u pd=1.80u
 XNL11    ROW11S1 LO3     ROW11S2 VSS  sg13_lv_nmos w=0.60u l=0.13u as=0.180p ad=0.180p ps=1.80u pd=1.80u
 XNH11    ROW11S2 HI2     VSS     VSS  sg13_lv_nmos w=0.60u l=0.13u as=0.180p ad=0.180p ps=1.80u pd=1.80u
-XPW11    WL11    ROW11B  VWL     VWL  sg13_lv_pmos w=1.20u l=0.35u as=0.360p ad=0.360p ps=3.00u pd=3.00u
+XPW11    WL11    ROW11B  VH      VWL  sg13_lv_pmos w=1.20u l=0.18u as=0.360p ad=0.360p ps=3.00u pd=3.00u
 XNW11    WL11    ROW11B  VSS     VSS  sg13_lv_nmos w=0.80u l=0.13u as=0.240p ad=0.240p ps=2.20u pd=2.20u
 
 XPC12    ROW12B  GCK     VDD     VDD  sg13_lv_pmos w=0.30u l=0.13u as=0.090p ad=0.090p ps=1.20u pd=1.20u
@@ -223,7 +229,7 @@ XPH12    ROW12B  HI3     VDD     VDD  sg13_lv_pmos w=0.30u l=0.13u as=0.090p ad=
 XNC12    ROW12B  GCK     ROW12S1 VSS  sg13_lv_nmos w=0.60u l=0.13u as=0.180p ad=0.180p ps=1.80u pd=1.80u
 XNL12    ROW12S1 LO0     ROW12S2 VSS  sg13_lv_nmos w=0.60u l=0.13u as=0.180p ad=0.180p ps=1.80u pd=1.80u
 XNH12    ROW12S2 HI3     VSS     VSS  sg13_lv_nmos w=0.60u l=0.13u as=0.180p ad=0.180p ps=1.80u pd=1.80u
-XPW12    WL12    ROW12B  VWL     VWL  sg13_lv_pmos w=1.20u l=0.35u as=0.360p ad=0.360p ps=3.00u pd=3.00u
+XPW12    WL12    ROW12B  VH      VWL  sg13_lv_pmos w=1.20u l=0.18u as=0.360p ad=0.360p ps=3.00u pd=3.00u
 XNW12    WL12    ROW12B  VSS     VSS  sg13_lv_nmos w=0.80u l=0.13u as=0.240p ad=0.240p ps=2.20u pd=2.20u
 
 XPC13    ROW13B  GCK     VDD     VDD  sg13_lv_pmos w=0.30u l=0.13u as=0.090p ad=0.090p ps=1.20u pd=1.20u
@@ -232,7 +238,7 @@ XPH13    ROW13B  HI3     VDD     VDD  sg13_lv_pmos w=0.30u l=0.13u as=0.090p ad=
 XNC13    ROW13B  GCK     ROW13S1 VSS  sg13_lv_nmos w=0.60u l=0.13u as=0.180p ad=0.180p ps=1.80u pd=1.80u
 XNL13    ROW13S1 LO1     ROW13S2 VSS  sg13_lv_nmos w=0.60u l=0.13u as=0.180p ad=0.180p ps=1.80u pd=1.80u
 XNH13    ROW13S2 HI3     VSS     VSS  sg13_lv_nmos w=0.60u l=0.13u as=0.180p ad=0.180p ps=1.80u pd=1.80u
-XPW13    WL13    ROW13B  VWL     VWL  sg13_lv_pmos w=1.20u l=0.35u as=0.360p ad=0.360p ps=3.00u pd=3.00u
+XPW13    WL13    ROW13B  VH      VWL  sg13_lv_pmos w=1.20u l=0.18u as=0.360p ad=0.360p ps=3.00u pd=3.00u
 XNW13    WL13    ROW13B  VSS     VSS  sg13_lv_nmos w=0.80u l=0.13u as=0.240p ad=0.240p ps=2.20u pd=2.20u
 
 XPC14    ROW14B  GCK     VDD     VDD  sg13_lv_pmos w=0.30u l=0.13u as=0.090p ad=0.090p ps=1.20u pd=1.20u
@@ -241,7 +247,7 @@ XPH14    ROW14B  HI3     VDD     VDD  sg13_lv_pmos w=0.30u l=0.13u as=0.090p ad=
 XNC14    ROW14B  GCK     ROW14S1 VSS  sg13_lv_nmos w=0.60u l=0.13u as=0.180p ad=0.180p ps=1.80u pd=1.80u
 XNL14    ROW14S1 LO2     ROW14S2 VSS  sg13_lv_nmos w=0.60u l=0.13u as=0.180p ad=0.180p ps=1.80u pd=1.80u
 XNH14    ROW14S2 HI3     VSS     VSS  sg13_lv_nmos w=0.60u l=0.13u as=0.180p ad=0.180p ps=1.80u pd=1.80u
-XPW14    WL14    ROW14B  VWL     VWL  sg13_lv_pmos w=1.20u l=0.35u as=0.360p ad=0.360p ps=3.00u pd=3.00u
+XPW14    WL14    ROW14B  VH      VWL  sg13_lv_pmos w=1.20u l=0.18u as=0.360p ad=0.360p ps=3.00u pd=3.00u
 XNW14    WL14    ROW14B  VSS     VSS  sg13_lv_nmos w=0.80u l=0.13u as=0.240p ad=0.240p ps=2.20u pd=2.20u
 
 XPC15    ROW15B  GCK     VDD     VDD  sg13_lv_pmos w=0.30u l=0.13u as=0.090p ad=0.090p ps=1.20u pd=1.20u
@@ -250,7 +256,7 @@ XPH15    ROW15B  HI3     VDD     VDD  sg13_lv_pmos w=0.30u l=0.13u as=0.090p ad=
 XNC15    ROW15B  GCK     ROW15S1 VSS  sg13_lv_nmos w=0.60u l=0.13u as=0.180p ad=0.180p ps=1.80u pd=1.80u
 XNL15    ROW15S1 LO3     ROW15S2 VSS  sg13_lv_nmos w=0.60u l=0.13u as=0.180p ad=0.180p ps=1.80u pd=1.80u
 XNH15    ROW15S2 HI3     VSS     VSS  sg13_lv_nmos w=0.60u l=0.13u as=0.180p ad=0.180p ps=1.80u pd=1.80u
-XPW15    WL15    ROW15B  VWL     VWL  sg13_lv_pmos w=1.20u l=0.35u as=0.360p ad=0.360p ps=3.00u pd=3.00u
+XPW15    WL15    ROW15B  VH      VWL  sg13_lv_pmos w=1.20u l=0.18u as=0.360p ad=0.360p ps=3.00u pd=3.00u
 XNW15    WL15    ROW15B  VSS     VSS  sg13_lv_nmos w=0.80u l=0.13u as=0.240p ad=0.240p ps=2.20u pd=2.20u
 
 .ends illum_row_decoder

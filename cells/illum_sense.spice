@@ -14,7 +14,8 @@
 * and can rest near the NMOS threshold, where the inverter would conduct.
 XP1  SO    RBL   VDD   VDD sg13_lv_pmos w=1.20u l=0.50u as=0.360p ad=0.360p ps=3.00u pd=3.00u
 XN10 SO    RBL   N10S  VSS sg13_lv_nmos w=0.15u l=0.13u as=0.045p ad=0.045p ps=0.90u pd=0.90u
-XN11 N10S  SEN   VSS   VSS sg13_lv_nmos w=0.60u l=0.13u as=0.180p ad=0.180p ps=1.80u pd=1.80u
+XN11 N10S  SEN   N11S  VSS sg13_lv_nmos w=0.60u l=0.13u as=0.180p ad=0.180p ps=1.80u pd=1.80u
+XN12 N11S  SEN   VSS   VSS sg13_lv_nmos w=0.60u l=0.13u as=0.180p ad=0.180p ps=1.80u pd=1.80u
 
 * ---------------------------------------------------------------------------
 * Latch, transparent while LAT is high

@@ -93,11 +93,13 @@ XNHI3T   HI3T    HI3B    VSS     VSS  sg13_lv_nmos w=0.30u l=0.13u as=0.090p ad=
 * Gated clock
 * ---------------------------------------------------------------------------
 * GCK = CK and EN drives the 16 row gates. Its PMOS sets the wordline
-* rise through them and is 3 um, at 0.18 um to halve its off-current.
+* rise through them and is 3 um, at 0.18 um to halve its off-current. CK
+* drives two of the NAND's series NMOS, so two are off in standby.
 XPCK     GCKB    CK      VDD     VDD  sg13_lv_pmos w=0.60u l=0.13u as=0.180p ad=0.180p ps=1.80u pd=1.80u
 XPEN     GCKB    EN      VDD     VDD  sg13_lv_pmos w=0.60u l=0.13u as=0.180p ad=0.180p ps=1.80u pd=1.80u
-XNCK     GCKB    CK      GCKS    VSS  sg13_lv_nmos w=0.60u l=0.13u as=0.180p ad=0.180p ps=1.80u pd=1.80u
-XNEN     GCKS    EN      VSS     VSS  sg13_lv_nmos w=0.60u l=0.13u as=0.180p ad=0.180p ps=1.80u pd=1.80u
+XNCK     GCKB    CK      GCKS    VSS  sg13_lv_nmos w=0.80u l=0.13u as=0.240p ad=0.240p ps=2.20u pd=2.20u
+XNCK2    GCKS    CK      GCKT    VSS  sg13_lv_nmos w=0.80u l=0.13u as=0.240p ad=0.240p ps=2.20u pd=2.20u
+XNEN     GCKT    EN      VSS     VSS  sg13_lv_nmos w=0.80u l=0.13u as=0.240p ad=0.240p ps=2.20u pd=2.20u
 XPGCK    GCK     GCKB    VDD     VDD  sg13_lv_pmos w=3.00u l=0.18u as=0.900p ad=0.900p ps=6.60u pd=6.60u
 XNGCK    GCK     GCKB    VSS     VSS  sg13_lv_nmos w=1.20u l=0.13u as=0.360p ad=0.360p ps=3.00u pd=3.00u
 
