@@ -55,24 +55,25 @@ XN6  WEN   WENB  VSS   VSS sg13_lv_nmos w=1.50u l=0.13u as=0.450p ad=0.450p ps=3
 * Replica write driver
 * ---------------------------------------------------------------------------
 * Copies the path from WIN to WBL in every cycle, write or not: the same
-* gates, the load of WEN, and a write bitline's load. A write of 0 reaches
-* WBL two gates after WEN, so the copy passes two inverters before its
-* output stack. Its output ends the precharge pulse, so a write edge never
-* reaches a released read bitline.
-XP7A RENB  VDD   VDD   VDD sg13_lv_pmos w=1.00u l=0.13u as=0.300p ad=0.300p ps=2.6u pd=2.6u
-XP7B RENB  WIN   VDD   VDD sg13_lv_pmos w=1.00u l=0.13u as=0.300p ad=0.300p ps=2.6u pd=2.6u
-XN7A RENB  WIN   N7S   VSS sg13_lv_nmos w=1.50u l=0.13u as=0.450p ad=0.450p ps=3.6u pd=3.6u
-XN7B N7S   WIN   N7T   VSS sg13_lv_nmos w=1.50u l=0.13u as=0.450p ad=0.450p ps=3.6u pd=3.6u
-XN7C N7T   VDD   VSS   VSS sg13_lv_nmos w=1.50u l=0.13u as=0.450p ad=0.450p ps=3.6u pd=3.6u
+* gates, the load of WEN and a write bitline's load, all at half scale,
+* which keeps each stage's delay and halves its leakage. A write of 0
+* reaches WBL two gates after WEN, so the copy passes two inverters before
+* its output stack. Its output ends the precharge pulse, so a write edge
+* never reaches a released read bitline.
+XP7A RENB  VDD   VDD   VDD sg13_lv_pmos w=0.50u l=0.13u as=0.150p ad=0.150p ps=1.6u pd=1.6u
+XP7B RENB  WIN   VDD   VDD sg13_lv_pmos w=0.50u l=0.13u as=0.150p ad=0.150p ps=1.6u pd=1.6u
+XN7A RENB  WIN   N7S   VSS sg13_lv_nmos w=0.75u l=0.13u as=0.225p ad=0.225p ps=2.1u pd=2.1u
+XN7B N7S   WIN   N7T   VSS sg13_lv_nmos w=0.75u l=0.13u as=0.225p ad=0.225p ps=2.1u pd=2.1u
+XN7C N7T   VDD   VSS   VSS sg13_lv_nmos w=0.75u l=0.13u as=0.225p ad=0.225p ps=2.1u pd=2.1u
 
-XP8A REN   RENB  P8S   VDD sg13_lv_pmos w=4.00u l=0.18u as=1.200p ad=1.200p ps=8.6u pd=8.6u
-XP8B P8S   RENB  VDD   VDD sg13_lv_pmos w=4.00u l=0.18u as=1.200p ad=1.200p ps=8.6u pd=8.6u
-XN8  REN   RENB  VSS   VSS sg13_lv_nmos w=1.50u l=0.13u as=0.450p ad=0.450p ps=3.6u pd=3.6u
+XP8A REN   RENB  P8S   VDD sg13_lv_pmos w=2.00u l=0.18u as=0.600p ad=0.600p ps=4.6u pd=4.6u
+XP8B P8S   RENB  VDD   VDD sg13_lv_pmos w=2.00u l=0.18u as=0.600p ad=0.600p ps=4.6u pd=4.6u
+XN8  REN   RENB  VSS   VSS sg13_lv_nmos w=0.75u l=0.13u as=0.225p ad=0.225p ps=2.1u pd=2.1u
 
-* WEN's load: 16 enable gates of the drivers and the wire along the row
-XL1  VSS   REN   VSS   VSS sg13_lv_nmos w=28.8u l=0.13u as=8.640p ad=8.640p ps=58.2u pd=58.2u
-XL2  VDD   REN   VDD   VDD sg13_lv_pmos w=9.60u l=0.13u as=2.880p ad=2.880p ps=19.8u pd=19.8u
-XCW1 REN   VSS   cparasitic c=24.8f
+* half of WEN's load: 16 enable gates of the drivers and the wire
+XL1  VSS   REN   VSS   VSS sg13_lv_nmos w=14.4u l=0.13u as=4.320p ad=4.320p ps=29.4u pd=29.4u
+XL2  VDD   REN   VDD   VDD sg13_lv_pmos w=4.80u l=0.13u as=1.440p ad=1.440p ps=10.2u pd=10.2u
+XCW1 REN   VSS   cparasitic c=12.4f
 
 * driver copy with DIN high, two inverters longer
 XP9A RX1   REN   VDD   VDD sg13_lv_pmos w=0.30u l=0.13u as=0.090p ad=0.090p ps=1.2u pd=1.2u
@@ -89,13 +90,13 @@ XP9E RX    RX2   VDD   VDD sg13_lv_pmos w=0.60u l=0.13u as=0.180p ad=0.180p ps=1
 XN9E RX    RX2   N9U   VSS sg13_lv_nmos w=0.60u l=0.13u as=0.180p ad=0.180p ps=1.8u pd=1.8u
 XN9F N9U   RX2   VSS   VSS sg13_lv_nmos w=0.60u l=0.13u as=0.180p ad=0.180p ps=1.8u pd=1.8u
 
-XP10 RBLW  RX    P10S  VDD sg13_lv_pmos w=2.00u l=0.18u as=0.600p ad=0.600p ps=4.6u pd=4.6u
-XP11 P10S  RX    VDD   VDD sg13_lv_pmos w=2.00u l=0.18u as=0.600p ad=0.600p ps=4.6u pd=4.6u
-XN10 RBLW  RX    VSS   VSS sg13_lv_nmos w=0.60u l=0.13u as=0.180p ad=0.180p ps=1.8u pd=1.8u
+XP10 RBLW  RX    P10S  VDD sg13_lv_pmos w=1.00u l=0.25u as=0.300p ad=0.300p ps=2.6u pd=2.6u
+XP11 P10S  RX    VDD   VDD sg13_lv_pmos w=1.00u l=0.25u as=0.300p ad=0.300p ps=2.6u pd=2.6u
+XN10 RBLW  RX    VSS   VSS sg13_lv_nmos w=0.30u l=0.13u as=0.090p ad=0.090p ps=1.2u pd=1.2u
 
-* WBL's load: 32 access junctions and the wire
-XL3  RBLW  VSS   RBLW  VSS sg13_lv_nmos w=0.30u l=0.13u as=0 ad=2.880p ps=0 pd=38.4u
-XCW2 RBLW  VSS   cparasitic c=11.5f
+* half of WBL's load: 16 access junctions and the wire
+XL3  RBLW  VSS   RBLW  VSS sg13_lv_nmos w=0.30u l=0.13u as=0 ad=1.440p ps=0 pd=19.2u
+XCW2 RBLW  VSS   cparasitic c=5.75f
 
 * WRD rises once the replica bitline is past half of VDD
 XP12 WRDB  RBLW  VDD   VDD sg13_lv_pmos w=0.30u l=0.13u as=0.090p ad=0.090p ps=1.2u pd=1.2u

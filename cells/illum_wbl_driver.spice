@@ -41,8 +41,8 @@ XN8 Z    Y    VSS VSS sg13_lv_nmos w=0.30u l=0.13u as=0.090p ad=0.090p ps=1.2u p
 * ---------------------------------------------------------------------------
 * Each side is a stack of two, because both are off while the macro is
 * idle. They drive about 25 fF within a nanosecond at slow_cold.
-XP8 WBL  X    P8S VDD sg13_lv_pmos w=2.00u l=0.18u as=0.600p ad=0.600p ps=4.6u pd=4.6u
-XP9 P8S  X    VDD VDD sg13_lv_pmos w=2.00u l=0.18u as=0.600p ad=0.600p ps=4.6u pd=4.6u
+XP8 WBL  X    P8S VDD sg13_lv_pmos w=2.00u l=0.25u as=0.600p ad=0.600p ps=4.6u pd=4.6u
+XP9 P8S  X    VDD VDD sg13_lv_pmos w=2.00u l=0.25u as=0.600p ad=0.600p ps=4.6u pd=4.6u
 XN9 WBL  Z    N9S VSS sg13_lv_nmos w=0.80u l=0.13u as=0.240p ad=0.240p ps=2.2u pd=2.2u
 XN10 N9S Z    VSS VSS sg13_lv_nmos w=0.80u l=0.13u as=0.240p ad=0.240p ps=2.2u pd=2.2u
 
