@@ -13,7 +13,7 @@ STRIKE   := benches/strike.sp
 KEEPER   := benches/keeper.sp
 LEAKAGE  := benches/leakage.sp
 
-.PHONY: all sim test pytest signoff vth plots clean
+.PHONY: all sim test pytest signoff vth plots layout clean
 
 all: $(NETLISTS) $(DECKS) $(STRIKE) $(KEEPER) $(LEAKAGE)
 
@@ -63,6 +63,14 @@ vth:
 
 plots: vth
 	$(PYTHON) doc/plots/threshold_sweep.py
+
+# ---------------------------------------------------------------------------
+# Column slice layout (needs gdstk)
+# ---------------------------------------------------------------------------
+layout: build/gds/illum_slice.gds
+
+build/gds/illum_slice.gds: layout/illum_slice.py
+	$(PYTHON) layout/illum_slice.py
 
 clean:
 	rm -rf build
