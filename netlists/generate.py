@@ -14,10 +14,14 @@ from pathlib import Path
 ROWS = 16
 COLUMNS = 16
 
-# Cell pitch estimate and wire capacitance
-CELL_WIDTH_UM = 4.0        # along the wordlines
-CELL_HEIGHT_UM = 2.5       # along the bitlines
+# Cell pitch of the drawn cell, and the wire capacitance estimate
+CELL_WIDTH_UM = 7.76       # along the wordlines
+CELL_HEIGHT_UM = 3.60      # along the bitlines
 WIRE_FF_PER_UM = 0.2
+
+# Rows 0 to 3 of the critical column are the drawn slice, whose extraction
+# holds their share of the bitline wire.
+SLICE_ROWS = 4
 
 # Share of a bitline's wire capacitance to ground and to each neighbour
 RBL_GROUND_SHARE = 0.6
@@ -72,9 +76,9 @@ def column_file():
             f"* wordlines and {CELL_HEIGHT_UM} um along the bitlines. Wire resistance is left out.\n")
 
     out += section("Column periphery and bitline wire")
-    out += ".subckt illum_column_io RBL WBL WBL_LEFT DIN WEN PRE_N LAT LAT_N DOUT VDD VSS\n"
-    out += "xprecharge RBL PRE_N SO VDD VSS illum_precharge\n"
-    out += "xsense     RBL LAT LAT_N SO DOUT VDD VSS illum_sense\n"
+    out += ".subckt illum_column_io RBL WBL WBL_LEFT DIN WEN PRE_N KEEP_N SEN LAT LAT_N DOUT VDD VSS\n"
+    out += "xprecharge RBL PRE_N KEEP_N SO VDD VSS illum_precharge\n"
+    out += "xsense     RBL SEN LAT LAT_N SO DOUT VDD VSS illum_sense\n"
     out += "xdriver    DIN WEN WBL VDD VSS illum_wbl_driver\n"
     out += cap("rbl_gnd", "RBL", "VSS", bitline_ff * RBL_GROUND_SHARE)
     out += cap("rbl_wbl", "RBL", "WBL", bitline_ff * RBL_COUPLING_SHARE)
@@ -82,18 +86,28 @@ def column_file():
     out += cap("wbl_gnd", "WBL", "VSS", bitline_ff * RBL_GROUND_SHARE)
     out += ".ends illum_column_io\n"
 
-    out += section("Critical column, 16 cells")
-    out += (f".subckt illum_column RBL WBL WBL_LEFT DIN WEN PRE_N LAT LAT_N DOUT\n"
+    out += section("Critical column, the slice and 12 more cells")
+    out += ("* The wire of the twelve undrawn cells stays estimated, and so does the\n"
+            "* coupling to the next column's write bitline, which the slice does not hold.\n")
+    out += (f".subckt illum_column RBL WBL WBL_LEFT DIN WEN PRE_N KEEP_N SEN LAT LAT_N DOUT\n"
             f"+ {rwl}\n+ {wwl}\n+ VDD VSS\n")
-    out += "xio RBL WBL WBL_LEFT DIN WEN PRE_N LAT LAT_N DOUT VDD VSS illum_column_io\n"
-    for row in range(ROWS):
+    slice_rwl = " ".join(f"RWL{r}" for r in range(SLICE_ROWS))
+    slice_wwl = " ".join(f"WWL{r}" for r in range(SLICE_ROWS))
+    out += (f"xslice RBL WBL {slice_rwl} {slice_wwl}\n"
+            "+ DIN WEN PRE_N KEEP_N SEN LAT LAT_N DOUT VDD VSS illum_slice\n")
+    for row in range(SLICE_ROWS, ROWS):
         out += f"xcell{row} WBL RBL WWL{row} RWL{row} VDD VSS illum_cell13t\n"
+    undrawn = (ROWS - SLICE_ROWS) / ROWS
+    out += cap("rbl_gnd", "RBL", "VSS", bitline_ff * RBL_GROUND_SHARE * undrawn)
+    out += cap("rbl_wbl", "RBL", "WBL", bitline_ff * RBL_COUPLING_SHARE * undrawn)
+    out += cap("wbl_gnd", "WBL", "VSS", bitline_ff * RBL_GROUND_SHARE * undrawn)
+    out += cap("rbl_left", "RBL", "WBL_LEFT", bitline_ff * RBL_COUPLING_SHARE)
     out += ".ends illum_column\n"
 
     out += section("Column of the critical row, one cell and 15 loads")
-    out += (".subckt illum_column_row15 RBL WBL WBL_LEFT DIN WEN PRE_N LAT LAT_N DOUT RWL15 WWL15\n"
+    out += (".subckt illum_column_row15 RBL WBL WBL_LEFT DIN WEN PRE_N KEEP_N SEN LAT LAT_N DOUT RWL15 WWL15\n"
             "+ VDD VSS\n")
-    out += "xio RBL WBL WBL_LEFT DIN WEN PRE_N LAT LAT_N DOUT VDD VSS illum_column_io\n"
+    out += "xio RBL WBL WBL_LEFT DIN WEN PRE_N KEEP_N SEN LAT LAT_N DOUT VDD VSS illum_column_io\n"
     out += "xcell15 WBL RBL WWL15 RWL15 VDD VSS illum_cell13t\n"
     out += junction_load("rbl_cells", "RBL", N8_W, ROWS - 1)
     out += junction_load("wbl_cells", "WBL", N6_N7_W, 2 * (ROWS - 1))
@@ -128,11 +142,11 @@ def macro_file():
     out += f"\n.subckt illum_rf16x16 CLK {ra} RE {wa} WE\n+ {din}\n+ {dout}\n+ VDD VSS\n"
 
     out += section("Clock buffer and decoders")
-    out += "xclock CLK RE WE CK PRE_N LAT LAT_N WEN DWL VDD VSS illum_clock\n"
-    out += f"xread_decoder  {ra} RE CK {rwl} VDD VDD VSS illum_row_decoder\n"
-    out += f"xwrite_decoder {wa} WE CK {wwl} VB VDD VSS illum_row_decoder\n"
+    out += "xclock CLK RE WE ACK PRE_N SEN KEEP_N LAT LAT_N WEN DWL VDD VSS illum_clock\n"
+    out += f"xread_decoder  {ra} RE ACK {rwl} VDD VDD VSS illum_row_decoder\n"
+    out += f"xwrite_decoder {wa} WE ACK {wwl} VB VDD VSS illum_row_decoder\n"
     out += "xboost DWL WE VB VDD VSS illum_wwl_boost\n"
-    for net in ("PRE_N", "LAT", "LAT_N", "WEN"):
+    for net in ("PRE_N", "KEEP_N", "SEN", "LAT", "LAT_N", "WEN"):
         out += cap(f"{net.lower()}_wire", net, "VSS", global_ff)
     # The boosted rail runs past the 16 write-wordline drivers.
     out += cap("vb_wire", "VB", "VSS", ROWS * CELL_HEIGHT_UM * WIRE_FF_PER_UM)
@@ -141,10 +155,10 @@ def macro_file():
     out += "* Column 0 has no write bitline on its left, so its coupling goes to VDD.\n"
     for col in range(COLUMNS - 1):
         left = f"WBL{col - 1}" if col else "VDD"
-        out += (f"xcolumn{col} RBL{col} WBL{col} {left} DIN{col} WEN PRE_N LAT LAT_N DOUT{col} "
+        out += (f"xcolumn{col} RBL{col} WBL{col} {left} DIN{col} WEN PRE_N KEEP_N SEN LAT LAT_N DOUT{col} "
                 f"RWL15 WWL15 VDD VSS illum_column_row15\n")
     last = COLUMNS - 1
-    out += (f"xcolumn{last} RBL{last} WBL{last} WBL{last - 1} DIN{last} WEN PRE_N LAT LAT_N DOUT{last}\n"
+    out += (f"xcolumn{last} RBL{last} WBL{last} WBL{last - 1} DIN{last} WEN PRE_N KEEP_N SEN LAT LAT_N DOUT{last}\n"
             f"+ {rwl}\n+ {wwl}\n+ VDD VSS illum_column\n")
 
     out += section("Row loads")
