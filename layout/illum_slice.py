@@ -34,7 +34,60 @@ CELL_SIZES = {
 }
 
 STACK_CELLS = 4
-PERIPHERY_HEIGHT = 14000   # band left free below the stack
+
+# ---------------------------------------------------------------------------
+# Periphery sizes (nm), as in cells/illum_precharge.spice, illum_sense.spice
+# and illum_wbl_driver.spice
+# ---------------------------------------------------------------------------
+PRECHARGE_SIZES = {
+    "P1": ("p", 1500, 250),
+    "P2": ("p", 1500, 250),
+    "P3": ("p", 150, 2000),
+    "P4": ("p", 300, 130),
+}
+
+SENSE_SIZES = {
+    "P1":   ("p", 1200, 500),
+    "N10":  ("n", 150, 130),
+    "N11":  ("n", 600, 130),
+    "TN0":  ("n", 400, 130),
+    "TN1":  ("n", 400, 130),
+    "TP":   ("p", 300, 350),
+    "LP":   ("p", 150, 1000),
+    "LN0":  ("n", 150, 130),
+    "LN1":  ("n", 150, 130),
+    "FP1":  ("p", 150, 1000),
+    "FP2":  ("p", 150, 1000),
+    "FC":   ("n", 150, 130),
+    "FD0":  ("n", 150, 130),
+    "FD1":  ("n", 150, 130),
+    "OP0":  ("p", 1500, 250),
+    "OP1":  ("p", 1500, 250),
+    "ON0":  ("n", 800, 130),
+    "ON1":  ("n", 800, 130),
+}
+
+DRIVER_SIZES = {
+    "P1":  ("p", 300, 250),
+    "N1":  ("n", 150, 130),
+    "P2":  ("p", 300, 130),
+    "P3":  ("p", 300, 130),
+    "N2":  ("n", 800, 130),
+    "N3":  ("n", 800, 130),
+    "N4":  ("n", 800, 130),
+    "P4":  ("p", 300, 130),
+    "P5":  ("p", 300, 130),
+    "N5":  ("n", 600, 130),
+    "N6":  ("n", 600, 130),
+    "N7":  ("n", 600, 130),
+    "P6":  ("p", 600, 180),
+    "P7":  ("p", 600, 180),
+    "N8":  ("n", 300, 130),
+    "P8":  ("p", 2000, 180),
+    "P9":  ("p", 2000, 180),
+    "N9":  ("n", 1200, 130),
+    "N10": ("n", 1200, 130),
+}
 
 # ---------------------------------------------------------------------------
 # Layers (layer, datatype) from the kit's sg13g2.map
@@ -93,6 +146,16 @@ TAP_PITCH   = 600
 # A contact beside a gate narrower than LANDING sits on a widened landing,
 # whose step must keep Gat.d from the gate's end cap.
 DOGBONE = POLY_TO_ACTIV + CONT_IN_ACTIV
+
+# Periphery strips. Their tracks are as far apart as Metal3 lines, so that
+# a control line can run over any of them.
+STEP        = 410      # M3.a + M3.b
+STACK_PAD   = 380      # Metal2 between Via1 and Via2, 0.144 um2 (M2.d)
+TAP_TO_GATE = 600      # VSS rail to NMOS gate: tap pSD, then pSD.j
+GATE_TO_TAP = 480      # PMOS gate to VDD rail: pSD.i, pSD.d1 and half a tap
+WELL_TO_TAP = 390      # p-tap centre to NWell: half a tap and NW.f
+ROW_TO_TRACK = POLY_CONT_ACTIV + CONT // 2
+PAD_TO_TRACK = PAD // 2 + METAL1_SPACE + VIA_PAD[1] // 2
 
 
 # ---------------------------------------------------------------------------
@@ -186,9 +249,20 @@ def label(cell, layer, text, x, y, pin=None):
 # Devices in one gate column are centred on it, so a shared column carries
 # one poly line through both rows.
 
-def gate_clearance(devices, sizes):
-    narrow = any(sizes[name][1] < LANDING for name in devices if name)
-    return DOGBONE if narrow else CONT_TO_GATE
+def landing_height(plan, sizes, index, side):
+    """Activ height under a node's contact: its tallest neighbouring gate in that row."""
+    neighbours = [plan[i][side] for i in (index - 1, index + 1)
+                  if 0 <= i < len(plan) and plan[i][0] == "gate" and plan[i][side]]
+    return max([LANDING] + [sizes[name][1] for name in neighbours])
+
+
+def gate_clearance(plan, sizes, node, gate):
+    """Contact to gate; a gate narrower than the landing beside it keeps Gat.d from its step."""
+    for side in (1, 2):
+        name = plan[gate][side]
+        if name and plan[node][1 + side] and sizes[name][1] < landing_height(plan, sizes, node, side):
+            return DOGBONE
+    return CONT_TO_GATE
 
 
 def place(plan, sizes, x_start):
@@ -197,11 +271,11 @@ def place(plan, sizes, x_start):
     x, after = x_start, CONT_IN_ACTIV
     for index, column in enumerate(plan):
         kind = column[0]
+        following = plan[index + 1] if index + 1 < len(plan) else ("break", 0)
         if kind == "node":
-            following = plan[index + 1] if index + 1 < len(plan) else ("break", 0)
             xs[column[1]] = snap(x + after + CONT // 2)
             x = xs[column[1]] + CONT // 2
-            after = (gate_clearance(following[1:], sizes) if following[0] == "gate"
+            after = (gate_clearance(plan, sizes, index, index + 1) if following[0] == "gate"
                      else CONT_IN_ACTIV)
         elif kind == "gate":
             width = max(sizes[name][2] for name in column[1:] if name)
@@ -209,7 +283,7 @@ def place(plan, sizes, x_start):
             for name in column[1:]:
                 if name:
                     xs[name], widths[name] = snap(left + width / 2), width
-            x, after = left + width, gate_clearance(column[1:], sizes)
+            x, after = left + width, gate_clearance(plan, sizes, index + 1, index)
         else:
             x, after = x + CONT_IN_ACTIV + column[1], CONT_IN_ACTIV
     return xs, widths
@@ -225,9 +299,7 @@ def draw_row(cell, plan, sizes, xs, row, y):
             if net is None:
                 continue
             x = xs[column[1]]
-            neighbours = [plan[i][side] for i in (index - 1, index + 1)
-                          if 0 <= i < len(plan) and plan[i][0] == "gate" and plan[i][side]]
-            height = max([LANDING] + [sizes[name][1] for name in neighbours])
+            height = landing_height(plan, sizes, index, side)
             centred(cell, "activ", x, y, LANDING, height)
             centred(cell, "cont", x, y, CONT, CONT)
             centred(cell, "metal1", x, y, PAD, PAD)
@@ -255,6 +327,20 @@ def draw_pmos_implant(cell, extent, y, height, well=False):
     if well:
         box(cell, "nwell", extent[0] - NWELL_OVER_P, y - height // 2 - NWELL_OVER_P,
             extent[1] + NWELL_OVER_P, y + height // 2 + NWELL_OVER_P)
+
+
+def rail(cell, y, width, supply):
+    """Metal1 rail over a tap: pSD-implanted for VSS, in the well for VDD."""
+    tap_end = MARGIN - LANDING // 2
+    box(cell, "activ", tap_end, y - LANDING // 2, width - tap_end, y + LANDING // 2)
+    hbar(cell, "metal1", y, 0, width, RAIL)
+    if supply == "VSS":
+        box(cell, "psd", tap_end - LANDING // 2, y - PSD_OVER_GATE,
+            width - tap_end + LANDING // 2, y + PSD_OVER_GATE)
+    count = (width - 2 * tap_end - LANDING) // TAP_PITCH + 1
+    first = (width - (count - 1) * TAP_PITCH) // 2
+    for n in range(count):
+        centred(cell, "cont", snap(first + TAP_PITCH * n), y, CONT, CONT)
 
 
 def row_height(plan, sizes, side):
@@ -318,17 +404,8 @@ def bitcell(sizes=CELL_SIZES):
     # Wells, taps and rails
     box(cell, "nwell", 0, y_p - high_p // 2 - NWELL_OVER_P, width,
         height + LANDING // 2 + NWELL_OVER_TAP)
-    tap_end = MARGIN - LANDING // 2
-    for y, implant in ((0, True), (height, False)):
-        box(cell, "activ", tap_end, y - LANDING // 2, width - tap_end, y + LANDING // 2)
-        hbar(cell, "metal1", y, 0, width, RAIL)
-        if implant:
-            box(cell, "psd", tap_end - LANDING // 2, y - PSD_OVER_GATE,
-                width - tap_end + LANDING // 2, y + PSD_OVER_GATE)
-        count = (width - 2 * tap_end - LANDING) // TAP_PITCH + 1
-        first = (width - (count - 1) * TAP_PITCH) // 2
-        for n in range(count):
-            centred(cell, "cont", snap(first + TAP_PITCH * n), y, CONT, CONT)
+    rail(cell, 0, width, "VSS")
+    rail(cell, height, width, "VDD")
 
     # Poly: shared gates through the middle
     for p_name, n_name in (("P3", "N3"), ("P4", "N4"), ("P5", "N5")):
@@ -429,7 +506,10 @@ def bitcell(sizes=CELL_SIZES):
     for name, y in (("VSS", 0), ("VDD", height)):
         label(cell, "metal1", name, 150, y, (0, y - 150, 300, y + 150))
 
-    return Block(cell, width, height, {"wbl": xs["wbl"], "rbl": xs["rbl"], "word": y_word, "read": low})
+    return Block(cell, width, height, {"wbl": xs["wbl"], "rbl": xs["rbl"], "vdd": vdd_track,
+                                       "word": y_word, "read": low})
+
+
 
 
 # ---------------------------------------------------------------------------
@@ -442,61 +522,519 @@ def stack(block, count, name):
         flipped = index % 2 == 1
         origin = (0, (index + 1) * height / 1000) if flipped else (0, index * height / 1000)
         top.add(gdstk.Reference(block.cell, origin, x_reflection=flipped))
+    ports = dict(block.ports)
     for index in range(count):
         flipped = index % 2 == 1
         base = index * height
         for port, net in (("word", "WWL"), ("read", "RWL")):
-            y = base + (height - block.ports[port] if flipped else block.ports[port])
-            label(top, "metal3", f"{net}{index}", 100, y, (0, y - 100, 200, y + 100))
-    total = count * height
-    for net in ("wbl", "rbl"):
-        x = block.ports[net]
-        for y in (0, total):
-            pin = (x - 100, y - 200 if y else y, x + 100, y if y else y + 200)
-            label(top, "metal2", net.upper(), x, y - 100 if y else 100, pin)
-    for index in range(count + 1):
-        net = "VSS" if index % 2 == 0 else "VDD"
-        y = index * height
-        label(top, "metal1", net, 150, y, (0, y - 150, 300, y + 150))
-    return Block(top, block.width, total, block.ports)
+            local = block.ports[port]
+            ports[f"{net}{index}"] = base + (height - local if flipped else local)
+    return Block(top, block.width, count * height, ports)
 
 
 # ---------------------------------------------------------------------------
-# Slice: periphery band at the bottom, stack above it
+# Periphery strips
 # ---------------------------------------------------------------------------
-# Periphery blocks are functions that return a Block. They are placed
-# upward from y = 0 in this order and must fit under PERIPHERY_HEIGHT.
-PERIPHERY_BLOCKS = []
+# A strip is a VSS rail, an NMOS row, Metal1 tracks, a PMOS row and a VDD
+# rail, numbered from the VSS side. Flipped strips have VSS on top, so that
+# neighbours share rails. Everything is drawn in slice coordinates.
+
+@dataclass
+class Strip:
+    cell: gdstk.Cell
+    sizes: dict
+    xs: dict
+    base: int
+    height: int
+    flipped: bool
+    y_n: int
+    y_p: int
+    tracks: list
+
+    def y(self, local):
+        return self.base + (self.height - local if self.flipped else local)
+
+    def track(self, index):
+        return self.y(self.tracks[index])
+
+    def row(self, kind):
+        return self.y(self.y_p if kind == "p" else self.y_n)
+
+    def rail(self, kind):
+        return self.y(self.height if kind == "p" else 0)
 
 
-def slice_cell(column):
+def strip(cell, plan, sizes, x_start, tracks, base, flipped, width):
+    xs, _ = place(plan, sizes, x_start)
+    high_p = row_height(plan, sizes, 1)
+    nmos = any(column[0] == "gate" and column[2] for column in plan)
+    if nmos:
+        high_n = row_height(plan, sizes, 2)
+        y_n = TAP_TO_GATE + high_n // 2
+        first = y_n + max(high_n // 2 + ROW_TO_TRACK, PAD_TO_TRACK)
+    else:
+        y_n, first = None, PAD_TO_TRACK
+    ys = [first + STEP * index for index in range(tracks)]
+    y_p = ys[-1] + max(high_p // 2 + ROW_TO_TRACK, PAD_TO_TRACK)
+    height = snap(y_p + high_p // 2 + GATE_TO_TAP)
+    well = y_p - high_p // 2 - NWELL_OVER_P
+    if well < (y_n + high_n // 2 + NWELL_OVER_P if nmos else WELL_TO_TAP):
+        raise ValueError("the rows are too close for the well edge between them")
+    s = Strip(cell, sizes, xs, base, height, flipped, y_n, y_p, ys)
+
+    extent = draw_row(cell, plan, sizes, xs, "p", s.row("p"))
+    if nmos:
+        draw_row(cell, plan, sizes, xs, "n", s.row("n"))
+    draw_pmos_implant(cell, extent, s.row("p"), high_p)
+    box(cell, "nwell", 0, s.y(well), width, s.y(height + LANDING // 2 + NWELL_OVER_TAP))
+    rail(cell, s.rail("n"), width, "VSS")
+    rail(cell, s.rail("p"), width, "VDD")
+    return s
+
+
+def gate(s, name, track):
+    """Poly from a gate to its own contact on a track."""
+    kind, _, length = s.sizes[name]
+    y = s.track(track)
+    vbar(s.cell, "gatpoly", s.xs[name], s.row(kind), y, min(length, POLY_PAD))
+    poly_contact(s.cell, s.xs[name], y)
+
+
+def column(s, p_name, n_name, track):
+    """A gate shared by both rows, contacted on a track between them."""
+    length = min(s.sizes[p_name][2], s.sizes[n_name][2])
+    vbar(s.cell, "gatpoly", s.xs[p_name], s.row("p"), s.row("n"), length)
+    poly_contact(s.cell, s.xs[p_name], s.track(track))
+
+
+def bar(s, names, track, x):
+    """Poly bar on a track that joins several gates, contacted at x."""
+    y = s.track(track)
+    edges = []
+    for name in names:
+        kind, _, length = s.sizes[name]
+        neck = min(length, POLY_PAD)
+        vbar(s.cell, "gatpoly", s.xs[name], s.row(kind), y, neck)
+        edges += [s.xs[name] - neck // 2, s.xs[name] + neck // 2]
+    box(s.cell, "gatpoly", min(edges), y - POLY_PAD // 2, max(edges), y + POLY_PAD // 2)
+    poly_contact(s.cell, x, y)
+
+
+def run(s, track, x0, x1):
+    """Metal1 on a track, as wide as a via pad so that pads leave no notch."""
+    hbar(s.cell, "metal1", s.track(track), x0, x1, VIA_PAD[1])
+
+
+def drop(s, node, kind, track):
+    """Node pad to a track through Metal2."""
+    x, y = s.xs[node], s.track(track)
+    via1(s.cell, x, s.row(kind))
+    via1(s.cell, x, y)
+    vbar(s.cell, "metal2", x, s.row(kind), y, METAL_WIDTH)
+
+
+def across(s, node):
+    """Node pads of both rows joined through Metal2."""
+    x = s.xs[node]
+    for kind in "pn":
+        via1(s.cell, x, s.row(kind))
+    vbar(s.cell, "metal2", x, s.row("p"), s.row("n"), METAL_WIDTH)
+
+
+def supply(s, node, kind):
+    vbar(s.cell, "metal1", s.xs[node], s.row(kind), s.rail(kind), TRACK)
+
+
+def via_stack(cell, x, y):
+    """Via1 and Via2 on a Metal2 square, from a Metal1 track to a Metal3 line."""
+    via1(cell, x, y)
+    centred(cell, "metal2", x, y, STACK_PAD, STACK_PAD)
+    via2(cell, x, y)
+
+
+# ---------------------------------------------------------------------------
+# Precharge and keeper
+# ---------------------------------------------------------------------------
+# Tracks: 0 WBL jog on Metal3, 1 KEEP_N, 2 SO, 3 PRE_N, 4 RBL
+PRECHARGE_PLAN = [
+    ("node", "vdd_left", "VDD", None),
+    ("gate", "P2", None),
+    ("node", "p1s", "P1S", None),
+    ("gate", "P1", None),
+    ("node", "rbl", "RBL", None),
+    ("gate", "P3", None),
+    ("node", "p3s", "P3S", None),
+    ("gate", "P4", None),
+    ("node", "vdd_right", "VDD", None),
+]
+
+
+def precharge(s, links, lines):
+    cell, xs = s.cell, s.xs
+    for node in ("vdd_left", "vdd_right"):
+        supply(s, node, "p")
+
+    gate(s, "P4", 1)
+    run(s, 1, xs["P4"], xs["vdd_right"])
+    via_stack(cell, xs["vdd_right"], s.track(1))
+    lines["KEEP_N"] = s.track(1)
+
+    gate(s, "P3", 2)
+    run(s, 2, xs["P3"], links["so"])
+    via1(cell, links["so"], s.track(2))
+
+    bar(s, ["P2", "P1"], 3, xs["p1s"])
+    run(s, 3, xs["vdd_left"], xs["p1s"])
+    via_stack(cell, xs["vdd_left"], s.track(3))
+    lines["PRE_N"] = s.track(3)
+
+    wire(cell, "metal1", (xs["rbl"], s.row("p")), (xs["rbl"], s.track(4)),
+         (links["rbl"], s.track(4)), width=VIA_PAD[1])
+    via1(cell, links["rbl"], s.track(4))
+    return s
+
+
+# ---------------------------------------------------------------------------
+# Sense stage
+# ---------------------------------------------------------------------------
+# Latch strip tracks: 0 Y and LAT, 1 X and SEN, 2 LAT_N, 3 RBL, 4 Y
+SENSE_LATCH_PLAN = [
+    ("node", "vss_left", None, "VSS"),
+    ("gate", None, "FD1"),
+    ("node", "fdm1", None, "FDM1"),
+    ("gate", None, "FD0"),
+    ("node", "fn", "VDD", "FN"),
+    ("gate", "FP1", "FC"),
+    ("node", "fp", "FP", "X"),
+    ("gate", "FP2", "TN1"),
+    ("node", "x", "X", "TNM1"),
+    ("gate", "TP", "TN0"),
+    ("node", "so", "SO", "SO"),
+    ("gate", "P1", "N10"),
+    ("node", "n10s", "VDD", "N10S"),
+    ("gate", None, "N11"),
+    ("node", "vss_right", None, "VSS"),
+]
+
+# Output strip tracks: 0 Y, 1 X, 2 DOUT
+SENSE_OUTPUT_PLAN = [
+    ("node", "y_end", None, "Y"),
+    ("gate", None, "LN0"),
+    ("node", "y", "Y", "LNM1"),
+    ("gate", "LP", "LN1"),
+    ("node", "supply", "VDD", "VSS"),
+    ("gate", "OP1", "ON1"),
+    ("node", "mid", "OPM1", "ONM1"),
+    ("gate", "OP0", "ON0"),
+    ("node", "dout", "DOUT", "DOUT"),
+]
+
+
+def sense_latch(s, links, lines):
+    cell, xs = s.cell, s.xs
+    for node in ("vss_left", "vss_right"):
+        supply(s, node, "n")
+    for node in ("fn", "n10s"):
+        supply(s, node, "p")
+
+    # Y from the output strip: FD1 and FD0 on track 0, FP1 on track 4
+    for name in ("FD1", "FD0"):
+        gate(s, name, 0)
+    gate(s, "FP1", 4)
+    run(s, 0, xs["FD1"], xs["fn"])
+    run(s, 4, xs["fn"], xs["FP1"])
+    for track in (0, 4):
+        via1(cell, xs["fn"], s.track(track))
+
+    # LAT
+    lat = xs["fp"] + METAL_WIDTH // 2 + METAL_SPACE + STACK_PAD // 2
+    column(s, "FP2", "TN1", 0)
+    gate(s, "TN0", 0)
+    run(s, 0, lat, xs["TN0"])
+    via_stack(cell, lat, s.track(0))
+    lines["LAT"] = s.track(0)
+
+    # X, on to the output strip
+    drop(s, "fp", "n", 1)
+    drop(s, "x", "p", 1)
+    run(s, 1, xs["fp"], xs["x"])
+
+    # SEN
+    gate(s, "N11", 1)
+    run(s, 1, xs["N11"], xs["vss_right"])
+    via_stack(cell, xs["vss_right"], s.track(1))
+    lines["SEN"] = s.track(1)
+
+    # LAT_N
+    lat_n = xs["fp"] - METAL_WIDTH // 2 - METAL_SPACE - STACK_PAD // 2
+    gate(s, "FC", 2)
+    gate(s, "TP", 2)
+    run(s, 2, xs["FC"], xs["TP"])
+    via_stack(cell, lat_n, s.track(2))
+    lines["LAT_N"] = s.track(2)
+
+    # RBL from the precharge strip
+    column(s, "P1", "N10", 3)
+    run(s, 3, xs["P1"], links["rbl"])
+    via1(cell, links["rbl"], s.track(3))
+
+    # SO, on to the keeper
+    across(s, "so")
+    return s
+
+
+def sense_output(s, links, lines):
+    cell, xs = s.cell, s.xs
+    supply(s, "supply", "p")
+    supply(s, "supply", "n")
+
+    # Y: the latch strip's line lands on the NMOS pad
+    via1(cell, xs["y_end"], s.row("n"))
+    via1(cell, xs["y_end"], s.track(0))
+    drop(s, "y", "p", 0)
+    run(s, 0, xs["y_end"], xs["y"])
+
+    # X drives every gate of the strip
+    contact = snap((xs["LN1"] + xs["supply"]) / 2)
+    bar(s, ["LN0", "LP", "LN1", "OP1", "ON1", "OP0", "ON0"], 1, contact)
+    via1(cell, links["sense_x"], s.track(1))
+    run(s, 1, links["sense_x"], contact)
+
+    # DOUT, on to the bottom edge
+    across(s, "dout")
+    via1(cell, xs["dout"], s.track(2))
+    run(s, 2, xs["dout"], links["dout"])
+    via1(cell, links["dout"], s.track(2))
+    return s
+
+
+# ---------------------------------------------------------------------------
+# Write driver
+# ---------------------------------------------------------------------------
+# Output strip tracks: 0 Z, 1 Y, 2 X, 3 WBL
+DRIVER_OUTPUT_PLAN = [
+    ("node", "z", "Z", "Z"),
+    ("gate", "P6", "N8"),
+    ("node", "p6s", "P6S", "VSS"),
+    ("gate", "P7", None),
+    ("node", "supply", "VDD", "VSS"),
+    ("gate", "P9", "N10"),
+    ("node", "mid", "P8S", "N9S"),
+    ("gate", "P8", "N9"),
+    ("node", "wbl", "WBL", "WBL"),
+]
+
+# Logic strip tracks: 0 WEN, 1 X, 2 Y, 3 DINB, 4 DIN
+DRIVER_LOGIC_PLAN = [
+    ("node", "dinb", "DINB", "DINB"),
+    ("gate", "P1", "N1"),
+    ("node", "supply_a", "VDD", "VSS"),
+    ("gate", "P3", "N4"),
+    ("node", "x", "X", "N3S"),
+    ("gate", "P2", "N3"),
+    ("node", "supply_b", "VDD", "N2S"),
+    ("gate", None, "N2"),
+    ("node", "x_end", None, "X"),
+    ("break", 210),
+    ("node", "y", "Y", "VSS"),
+    ("gate", "P5", "N7"),
+    ("node", "supply_c", "VDD", "N6S"),
+    ("gate", "P4", "N6"),
+    ("node", "y_mid", "Y", "N5S"),
+    ("gate", None, "N5"),
+    ("node", "y_end", None, "Y"),
+]
+
+
+def driver_output(s, links, lines):
+    cell, xs = s.cell, s.xs
+    supply(s, "supply", "p")
+    for node in ("p6s", "supply"):
+        supply(s, node, "n")
+
+    # Z
+    across(s, "z")
+    via1(cell, xs["z"], s.track(0))
+    for name in ("N10", "N9"):
+        gate(s, name, 0)
+    run(s, 0, xs["z"], xs["N9"])
+
+    # Y and X from the logic strip
+    column(s, "P6", "N8", 1)
+    gate(s, "P7", 1)
+    run(s, 1, xs["P6"], xs["P7"])
+    via1(cell, xs["p6s"], s.track(1))
+    for name in ("P9", "P8"):
+        gate(s, name, 2)
+    run(s, 2, xs["P9"], xs["P8"])
+    via1(cell, xs["mid"], s.track(2))
+
+    # WBL from the edge line
+    across(s, "wbl")
+    via1(cell, xs["wbl"], s.track(3))
+    run(s, 3, links["wbl"], xs["wbl"])
+    via1(cell, links["wbl"], s.track(3))
+    return s
+
+
+def driver_logic(s, links, lines):
+    cell, xs = s.cell, s.xs
+    for node in ("supply_a", "supply_b", "supply_c"):
+        supply(s, node, "p")
+    for node in ("supply_a", "y"):
+        supply(s, node, "n")
+
+    # WEN
+    column(s, "P2", "N3", 0)
+    column(s, "P4", "N6", 0)
+    for name in ("N2", "N5"):
+        gate(s, name, 0)
+    run(s, 0, xs["P2"], xs["N5"])
+    via_stack(cell, xs["supply_c"], s.track(0))
+    lines["WEN"] = s.track(0)
+
+    # X, on to the output strip
+    drop(s, "x", "p", 1)
+    drop(s, "x_end", "n", 1)
+    run(s, 1, xs["x"], xs["x_end"])
+    via1(cell, links["driver_x"], s.track(1))
+
+    # Y, on to the output strip
+    for node, kind in (("y", "p"), ("y_mid", "p"), ("y_end", "n")):
+        drop(s, node, kind, 2)
+    run(s, 2, links["driver_y"], xs["y_end"])
+    via1(cell, links["driver_y"], s.track(2))
+
+    # DINB
+    across(s, "dinb")
+    via1(cell, xs["dinb"], s.track(3))
+    column(s, "P5", "N7", 3)
+    run(s, 3, xs["dinb"], xs["P5"])
+
+    # DIN from the bottom edge
+    bar(s, ["P1", "N1", "P3", "N4"], 4, xs["P1"])
+    run(s, 4, xs["P1"], xs["supply_a"])
+    via1(cell, xs["supply_a"], s.track(4))
+    return s
+
+
+# ---------------------------------------------------------------------------
+# Slice: periphery strips from the bottom up, the stack on top
+# ---------------------------------------------------------------------------
+# name, plan, sizes, first Activ edge (x), tracks, VSS on top, router
+STRIPS = [
+    ("driver_logic",  DRIVER_LOGIC_PLAN,  DRIVER_SIZES,    1450, 5, True,  driver_logic),
+    ("driver_output", DRIVER_OUTPUT_PLAN, DRIVER_SIZES,    1430, 4, False, driver_output),
+    ("sense_output",  SENSE_OUTPUT_PLAN,  SENSE_SIZES,     1740, 3, True,  sense_output),
+    ("sense_latch",   SENSE_LATCH_PLAN,   SENSE_SIZES,     600,  5, False, sense_latch),
+    ("precharge",     PRECHARGE_PLAN,     PRECHARGE_SIZES, 2300, 5, True,  precharge),
+]
+
+# WBL leaves the bitline grid at the top of the periphery and runs down the
+# left edge, clear of the strips' own Metal2.
+EDGE_LINE = 250
+VSS_STRAP = 6100
+
+CONTROLS = ["PRE_N", "KEEP_N", "SEN", "LAT", "LAT_N", "WEN"]
+
+
+def slice_cell(cell):
     top = gdstk.Cell("illum_slice")
-    cells, y = [], 0
-    for draw in PERIPHERY_BLOCKS:
-        block = draw()
-        top.add(gdstk.Reference(block.cell, (0, y / 1000)))
-        cells.append(block.cell)
-        y += block.height
-    if y > PERIPHERY_HEIGHT:
-        raise ValueError(f"the periphery is {y} nm high, over {PERIPHERY_HEIGHT} nm")
-    top.add(gdstk.Reference(column.cell, (0, PERIPHERY_HEIGHT / 1000)))
-    for text in column.cell.labels:
-        x, y = text.origin
-        top.add(gdstk.Label(text.text, (x, y + PERIPHERY_HEIGHT / 1000),
-                            layer=text.layer, texttype=text.texttype))
-    return top, cells
+    periphery = gdstk.Cell("illum_periphery")
+    width = cell.width
+
+    strips, base = {}, 0
+    for name, plan, sizes, x_start, tracks, flipped, _ in STRIPS:
+        strips[name] = strip(periphery, plan, sizes, x_start, tracks, base, flipped, width)
+        base += strips[name].height
+    height = base
+    column = stack(cell, STACK_CELLS, f"illum_stack{STACK_CELLS}")
+    top.add(gdstk.Reference(column.cell, (0, height / 1000)))
+    top.add(gdstk.Reference(periphery))
+
+    driver, driven = strips["driver_logic"], strips["driver_output"]
+    output, latch, pre = strips["sense_output"], strips["sense_latch"], strips["precharge"]
+    links = {
+        "rbl":      cell.ports["rbl"],
+        "wbl":      EDGE_LINE,
+        "so":       latch.xs["so"],
+        "sense_y":  latch.xs["fn"],
+        "sense_x":  latch.xs["fp"],
+        "dout":     cell.ports["rbl"],
+        "driver_y": driven.xs["p6s"],
+        "driver_x": driven.xs["mid"],
+        "din":      driver.xs["supply_a"],
+    }
+    lines = {}
+    for name, *_, route in STRIPS:
+        route(strips[name], links, lines)
+
+    # Metal2 between strips: net, x, from y, to y
+    spans = [
+        ("RBL",  links["rbl"],      height,                 latch.track(3)),
+        ("WBL",  cell.ports["wbl"], height,                 pre.track(0)),
+        ("WBL",  links["wbl"],      pre.track(0),           driven.track(3)),
+        ("SO",   links["so"],       latch.row("p"),         pre.track(2)),
+        ("Y",    links["sense_y"],  latch.track(4),         output.track(0)),
+        ("X",    links["sense_x"],  latch.track(1),         output.track(1)),
+        ("DOUT", links["dout"],     output.track(2),        0),
+        ("Y",    links["driver_y"], driver.track(2),        driven.track(1)),
+        ("X",    links["driver_x"], driver.track(1),        driven.track(2)),
+        ("DIN",  links["din"],      driver.track(4),        0),
+        ("VDD",  cell.ports["vdd"], height,                 0),
+        ("VSS",  VSS_STRAP,         height,                 driven.rail("n")),
+    ]
+    for _, x, y0, y1 in spans:
+        vbar(periphery, "metal2", x, y0, y1, METAL_WIDTH)
+
+    # Straps to the rails
+    for s in (pre, output, driver):
+        via1(periphery, cell.ports["vdd"], s.rail("p"))
+    for s in (pre, latch, driven):
+        via1(periphery, VSS_STRAP, s.rail("n"))
+
+    # WBL jog on Metal3
+    jog = pre.track(0)
+    for x in (links["wbl"], cell.ports["wbl"]):
+        via2(periphery, x, jog)
+    hbar(periphery, "metal3", jog, links["wbl"], cell.ports["wbl"], METAL_WIDTH)
+
+    # Control lines across the slice, as they run across the array
+    for net in CONTROLS:
+        hbar(periphery, "metal3", lines[net], 0, width, METAL_WIDTH)
+
+    # Ports
+    for net in CONTROLS:
+        y = lines[net]
+        label(top, "metal3", net, 100, y, (0, y - 100, 200, y + 100))
+    for index in range(STACK_CELLS):
+        for net in ("WWL", "RWL"):
+            y = height + column.ports[f"{net}{index}"]
+            label(top, "metal3", f"{net}{index}", 100, y, (0, y - 100, 200, y + 100))
+    total = height + column.height
+    for net in ("wbl", "rbl"):
+        x = cell.ports[net]
+        label(top, "metal2", net.upper(), x, total - 100, (x - 100, total - 200, x + 100, total))
+    for net, x in (("DIN", links["din"]), ("DOUT", links["dout"])):
+        label(top, "metal2", net, x, 100, (x - 100, 0, x + 100, 200))
+    rails = {s.rail(kind): "VDD" if kind == "p" else "VSS" for s in strips.values() for kind in "pn"}
+    for index in range(STACK_CELLS + 1):
+        rails[height + index * cell.height] = "VSS" if index % 2 == 0 else "VDD"
+    for y, net in sorted(rails.items()):
+        label(top, "metal1", net, 150, y, (0, y - 150, 300, y + 150))
+    return top, [periphery, column.cell], height
 
 
 def main():
     library = gdstk.Library("illum", unit=1e-6, precision=1e-9)
     cell = bitcell()
-    column = stack(cell, STACK_CELLS, f"illum_stack{STACK_CELLS}")
-    top, periphery = slice_cell(column)
-    library.add(cell.cell, column.cell, top, *periphery)
+    top, others, periphery = slice_cell(cell)
+    library.add(cell.cell, top, *others)
     OUTPUT.parent.mkdir(parents=True, exist_ok=True)
     library.write_gds(OUTPUT)
-    width, height = cell.width, cell.height
-    print(f"{OUTPUT.relative_to(ROOT)}: cell {width / 1000:g} x {height / 1000:g} um")
+    width, height = cell.width, periphery + STACK_CELLS * cell.height
+    print(f"{OUTPUT.relative_to(ROOT)}: cell {cell.width / 1000:g} x {cell.height / 1000:g} um, "
+          f"slice {width / 1000:g} x {height / 1000:g} um with {periphery / 1000:g} um of periphery")
 
 
 if __name__ == "__main__":
