@@ -12,10 +12,11 @@ DECKS    := benches/macro.sp benches/read.sp benches/write.sp benches/energy.sp 
 STRIKE   := benches/strike.sp
 KEEPER   := benches/keeper.sp
 LEAKAGE  := benches/leakage.sp
+SLICE    := benches/slice_read.sp
 
 .PHONY: all sim test pytest signoff vth plots layout clean
 
-all: $(NETLISTS) $(DECKS) $(STRIKE) $(KEEPER) $(LEAKAGE)
+all: $(NETLISTS) $(DECKS) $(STRIKE) $(KEEPER) $(LEAKAGE) $(SLICE)
 
 # ---------------------------------------------------------------------------
 # Generated netlists and decks
@@ -35,6 +36,9 @@ $(KEEPER): benches/keeper_deck.py benches/stimulus.py
 $(LEAKAGE): benches/leakage_deck.py benches/stimulus.py
 	$(PYTHON) benches/leakage_deck.py
 
+$(SLICE): benches/slice_read_deck.py benches/stimulus.py
+	$(PYTHON) benches/slice_read_deck.py
+
 # ---------------------------------------------------------------------------
 # Macro at typical, with what was written and read
 # ---------------------------------------------------------------------------
@@ -50,7 +54,7 @@ test: all pytest signoff
 pytest:
 	$(PYTHON) -m pytest tests -q
 
-signoff: all
+signoff: all layout
 	@test -n "$(CONFIGS)" || { echo "no configuration in signoff/"; exit 1; }
 	cat signoff/pending
 	for config in $(CONFIGS); do $(SIGNOFF) run $$config || exit 1; done
