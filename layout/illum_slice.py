@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 # ---------------------------------------------------------------------------
-# illum_slice.py           Column slice layout: bitcells and their stack
+# illum_slice.py           Column slice layout: bitcells, stack and periphery
 # ---------------------------------------------------------------------------
 # Coordinates are integer nanometres on the kit's 5 nm grid.
 
