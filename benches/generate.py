@@ -268,8 +268,8 @@ def write():
     out += [state_ic(word, FAR, 0) for word in range(WORDS)]
     out += [state_ic(FAR, bit, 1 - first[bit]) for bit in range(BITS - 1)]
     out.append("")
-    out += control_start(["v(xmacro.wwl15)", f"v({far}.q)", f"v({far}.qb1)", f"v({far}.qb2)",
-                          f"v({far}.a)", f"v({far}.b)", f"v({near}.q)", "v(xmacro.wbl15)",
+    out += control_start(["v(xmacro.wwl15)", f"v({far}q)", f"v({far}qb1)", f"v({far}qb2)",
+                          f"v({far}a)", f"v({far}b)", f"v({near}q)", "v(xmacro.wbl15)",
                           "v(xmacro.vb)", "v(ref)"], "50p")
     out += ["let half = 0.5 * supply",
             f"let t_first = {at(1, 0)}",
@@ -279,9 +279,9 @@ def write():
             "let rise_t = window",
             "let fall_t = window",
             f"meas tran rise_t trig v(xmacro.wwl15) val=$&half td=$&t_first rise=1"
-            f" targ v({far}.q) val=$&high td=$&t_first rise=1",
+            f" targ v({far}q) val=$&high td=$&t_first rise=1",
             f"meas tran fall_t trig v(xmacro.wwl15) val=$&half td=$&t_first rise=1"
-            f" targ v({near}.q) val=$&low td=$&t_first fall=1",
+            f" targ v({near}q) val=$&low td=$&t_first fall=1",
             "if rise_t > window",
             "  let rise_t = window",
             "end",
@@ -295,10 +295,10 @@ def write():
             "  let write_ns = write0_ns",
             "end",
             "let peak_b = 0",
-            f"meas tran peak_b max v({far}.b) from=$&t_first to=$&t_second",
+            f"meas tran peak_b max v({far}b) from=$&t_first to=$&t_second",
             "let qb_fall = window",
-            f"meas tran qb_fall trig v({far}.qb1) val=$&high td=$&t_first fall=1"
-            f" targ v({far}.qb1) val=$&low td=$&t_first fall=1",
+            f"meas tran qb_fall trig v({far}qb1) val=$&high td=$&t_first fall=1"
+            f" targ v({far}qb1) val=$&low td=$&t_first fall=1",
             "let qb_fall_ns = qb_fall * 1e9",
             # The bootstrapped rail is the highest gate voltage in the macro.
             "let vb_peak = 0",
@@ -306,14 +306,14 @@ def write():
             # A write of 1 that never reaches mid-rail reads the rail at the
             # end of its cycle.
             "let t_q50 = t_second",
-            f"meas tran t_q50 when v({far}.q)=$&half td=$&t_first rise=1",
+            f"meas tran t_q50 when v({far}q)=$&half td=$&t_first rise=1",
             "let vb_at_q50 = 0",
             "meas tran vb_at_q50 find v(xmacro.vb) at=$&t_q50"]
     # Released after its write of 0, the far cell must keep 0 through the idle
     # cycle with A and B low (the write bitline returns only after WWL falls).
-    out += sample("q_idle", f"{far}.q", 3, 0.9)
-    out += sample("a_idle", f"{far}.a", 3, 0.9)
-    out += sample("b_idle", f"{far}.b", 3, 0.9)
+    out += sample("q_idle", f"{far}q", 3, 0.9)
+    out += sample("a_idle", f"{far}a", 3, 0.9)
+    out += sample("b_idle", f"{far}b", 3, 0.9)
     out += ["let release_errors = (q_idle gt low) + (b_idle gt low) + (a_idle gt half)",
             "echo \"write1_ns = $&write1_ns\"",
             "echo \"write0_ns = $&write0_ns\"",
@@ -386,11 +386,11 @@ def column():
     out += [state_ic(word, FAR, 0) for word in range(WORDS)]
     out += [state_ic(FAR, bit, 0) for bit in range(BITS - 1)]
     out.append("")
-    out += control_start(["v(dout15)", f"v({far}.q)", f"v({so})", "v(ref)"], "200p")
+    out += control_start(["v(dout15)", f"v({far}q)", f"v({so})", "v(ref)"], "200p")
     out += ["let errors = 0", "let checks = 0"]
-    out += level_checks([(1, f"{far}.q", 1, "write 1"), (2, f"{far}.q", 1, "hold 1"),
-                         (3, "dout15", 1, "read 1"), (4, f"{far}.q", 0, "write 0"),
-                         (5, f"{far}.q", 0, "hold 0"), (6, "dout15", 0, "read 0")], "level")
+    out += level_checks([(1, f"{far}q", 1, "write 1"), (2, f"{far}q", 1, "hold 1"),
+                         (3, "dout15", 1, "read 1"), (4, f"{far}q", 0, "write 0"),
+                         (5, f"{far}q", 0, "hold 0"), (6, "dout15", 0, "read 0")], "level")
     out += ["let half = 0.5 * supply"]
     out += sample("so_one", so, 3, FALL)
     out += sample("so_zero", so, 6, FALL)

@@ -7,7 +7,7 @@
 from pathlib import Path
 
 from stimulus import (BITS, DOUT_LOAD_FF, MACRO_INCLUDES, RULE, SENSE_OUTPUT, SOURCE_OHM, cell_ic,
-                      deck_header, latch_ic, macro_cell, macro_instance, sense_path, source,
+                      deck_header, latch_ic, macro_cell, macro_instance, sense_stage, source,
                       step_pwl)
 
 ROWS            = 16
@@ -72,7 +72,7 @@ def deck():
         out.append(cell_ic(macro_cell(READ_ROW, column), 1))
     out.append("* Each latch starts holding 1, as after an earlier read of 1.")
     for column in range(BITS):
-        out.append(latch_ic(sense_path(column), 1) + f" v(dout{column})={{vdd}}")
+        out.append(latch_ic(sense_stage(column), 1) + f" v(dout{column})={{vdd}}")
     out.append("")
 
     out += [rule, "* Trip point replica", rule,

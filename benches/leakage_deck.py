@@ -121,7 +121,7 @@ def netlist():
         for row, value in zip(ROWS, data):
             out.append(f"xcell_{pattern}_{row} {wbl} {rbl} wwl{row} rwl{row} "
                        f"vdd_{pattern}_cells{value} 0 illum_cell13t")
-        out += [cell_ic(f"xcell_{pattern}_{row}", value) for row, value in zip(ROWS, data)]
+        out += [cell_ic(f"xcell_{pattern}_{row}.", value) for row, value in zip(ROWS, data)]
         out.append(f".ic v(xsense_{pattern}.x)={{x_level*vdd}} "
                    f"v(xsense_{pattern}.y)={{(1-x_level)*vdd}}")
         out.append("")

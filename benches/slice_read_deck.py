@@ -133,7 +133,7 @@ def deck():
             f"* Row {READ_ROW} holds 1 and every other cell 0, so each unselected N8 leaks",
             "* from RBL into its Q during the read of 1."]
     for row in range(ROWS):
-        path = f"xslice.xcell{row}" if row < SLICE_ROWS else f"xcell{row}"
+        path = f"xslice.xcell{row}." if row < SLICE_ROWS else f"xcell{row}."
         out.append(cell_ic(path, int(row == READ_ROW)))
     out.append("")
 

@@ -33,41 +33,46 @@ STORED = {
 }
 
 
-def cell_ic(path, value):
-    """.ic line holding the cell at `path` in its standby state for `value`."""
+def cell_ic(prefix, value):
+    """.ic line holding the cell whose nets start with `prefix` in its standby
+    state for `value`."""
     levels = STORED[value]
-    return ".ic " + " ".join(f"v({path}.{node})={level}" for node, level in levels.items())
+    return ".ic " + " ".join(f"v({prefix}{node})={level}" for node, level in levels.items())
 
 
-# Rows 0 to 3 of column 15 are the cells of the drawn slice.
+# Rows 0 to 3 of column 15 and the column's periphery are the drawn slice,
+# which every bench simulates extracted. Extraction flattens the slice, so a
+# net inside it is named with an underscore (xcell3_q, xsense_x) and a
+# --schematic run of these decks does not find it.
 SLICE_ROWS = 4
+SLICE = "xmacro.xcolumn15.xslice."
 
 
 def macro_cell(word, bit):
-    """Instance path of a transistor cell of the macro, column 15 or row 15 only."""
+    """Net-name prefix of a transistor cell of the macro, column 15 or row 15."""
     if bit == FAR:
         if word < SLICE_ROWS:
-            return f"xmacro.xcolumn15.xslice.xcell{word}"
-        return f"xmacro.xcolumn15.xcell{word}"
+            return f"{SLICE}xcell{word}_"
+        return f"xmacro.xcolumn15.xcell{word}."
     if word == FAR:
-        return f"xmacro.xcolumn{bit}.xcell15"
+        return f"xmacro.xcolumn{bit}.xcell15."
     raise ValueError(f"cell {word},{bit} is a load, not a transistor cell")
 
 
-def sense_path(bit):
-    """Instance path of the sense stage of a column."""
+def sense_stage(bit):
+    """Net-name prefix of the sense stage of a column."""
     if bit == FAR:
-        return "xmacro.xcolumn15.xslice.xsense"
-    return f"xmacro.xcolumn{bit}.xio.xsense"
+        return f"{SLICE}xsense_"
+    return f"xmacro.xcolumn{bit}.xio.xsense."
 
 
-SENSE_OUTPUT = "xmacro.xcolumn15.xslice.so"
+SENSE_OUTPUT = f"{SLICE}so"
 
 
 def latch_ic(prefix, value):
     """Output latch of a sense stage holding DOUT = value."""
     x, y = ("0", "{vdd}") if value else ("{vdd}", "0")
-    return f".ic v({prefix}.x)={x} v({prefix}.y)={y}"
+    return f".ic v({prefix}x)={x} v({prefix}y)={y}"
 
 
 # ---------------------------------------------------------------------------
