@@ -14,7 +14,7 @@ KEEPER   := benches/keeper.sp
 LEAKAGE  := benches/leakage.sp
 SLICE    := benches/slice_read.sp
 
-.PHONY: all sim test pytest signoff vth plots layout clean
+.PHONY: all sim test pytest signoff vth plots layout crossings clean
 
 all: $(NETLISTS) $(DECKS) $(STRIKE) $(KEEPER) $(LEAKAGE) $(SLICE)
 
@@ -75,6 +75,19 @@ layout: build/gds/illum_slice.gds
 
 build/gds/illum_slice.gds: layout/illum_slice.py
 	$(PYTHON) layout/illum_slice.py
+
+# ---------------------------------------------------------------------------
+# Crossing corners, outside CI
+# ---------------------------------------------------------------------------
+CROSSINGS := fs_cold_low,fs_hot_high,ff_hot_low,ss_cold_high,ss_cold_fast_passives,ss_hot_fast_passives,ff_hot_slow_passives
+
+# Every bench runs even where an earlier one misses a row, so the whole
+# table is recorded; the exit status is that of the last bench.
+crossings: all layout
+	for bench in read write keeper; do \
+	  $(SIGNOFF) sim crossings/crossings.toml $$bench --corner $(CROSSINGS) -j 1 \
+	    --out build/crossings/$$bench; \
+	done
 
 clean:
 	rm -rf build
