@@ -40,8 +40,8 @@ STACK_CELLS = 4
 # and illum_wbl_driver.spice
 # ---------------------------------------------------------------------------
 PRECHARGE_SIZES = {
-    "P1": ("p", 1500, 250),
-    "P2": ("p", 1500, 250),
+    "P1": ("p", 1000, 250),
+    "P2": ("p", 1000, 250),
     "P3": ("p", 150, 2000),
     "P4": ("p", 300, 130),
 }
@@ -50,6 +50,7 @@ SENSE_SIZES = {
     "P1":   ("p", 1200, 500),
     "N10":  ("n", 150, 130),
     "N11":  ("n", 600, 130),
+    "N12":  ("n", 600, 130),
     "TN0":  ("n", 400, 130),
     "TN1":  ("n", 400, 130),
     "TP":   ("p", 300, 350),
@@ -69,24 +70,25 @@ SENSE_SIZES = {
 
 DRIVER_SIZES = {
     "P1":  ("p", 300, 250),
-    "N1":  ("n", 150, 130),
+    "N1":  ("n", 300, 130),
+    "N11": ("n", 300, 130),
     "P2":  ("p", 300, 130),
     "P3":  ("p", 300, 130),
-    "N2":  ("n", 800, 130),
-    "N3":  ("n", 800, 130),
-    "N4":  ("n", 800, 130),
+    "N2":  ("n", 500, 130),
+    "N3":  ("n", 500, 130),
+    "N4":  ("n", 500, 130),
     "P4":  ("p", 300, 130),
     "P5":  ("p", 300, 130),
-    "N5":  ("n", 600, 130),
-    "N6":  ("n", 600, 130),
-    "N7":  ("n", 600, 130),
-    "P6":  ("p", 600, 180),
-    "P7":  ("p", 600, 180),
+    "N5":  ("n", 400, 130),
+    "N6":  ("n", 400, 130),
+    "N7":  ("n", 400, 130),
+    "P6":  ("p", 600, 250),
+    "P7":  ("p", 600, 250),
     "N8":  ("n", 300, 130),
-    "P8":  ("p", 2000, 180),
-    "P9":  ("p", 2000, 180),
-    "N9":  ("n", 1200, 130),
-    "N10": ("n", 1200, 130),
+    "P8":  ("p", 2000, 250),
+    "P9":  ("p", 2000, 250),
+    "N9":  ("n", 800, 130),
+    "N10": ("n", 800, 130),
 }
 
 # ---------------------------------------------------------------------------
@@ -713,6 +715,8 @@ SENSE_LATCH_PLAN = [
     ("gate", "P1", "N10"),
     ("node", "n10s", "VDD", "N10S"),
     ("gate", None, "N11"),
+    ("node", "n11s", None, "N11S"),
+    ("gate", None, "N12"),
     ("node", "vss_right", None, "VSS"),
 ]
 
@@ -760,7 +764,8 @@ def sense_latch(s, links, lines):
     run(s, 1, xs["fp"], xs["x"])
 
     # SEN
-    gate(s, "N11", 1)
+    for name in ("N11", "N12"):
+        gate(s, name, 1)
     run(s, 1, xs["N11"], xs["vss_right"])
     via_stack(cell, xs["vss_right"], s.track(1))
     lines["SEN"] = s.track(1)
@@ -828,6 +833,8 @@ DRIVER_OUTPUT_PLAN = [
 DRIVER_LOGIC_PLAN = [
     ("node", "dinb", "DINB", "DINB"),
     ("gate", "P1", "N1"),
+    ("node", "n1s", "VDD", "N1S"),
+    ("gate", None, "N11"),
     ("node", "supply_a", "VDD", "VSS"),
     ("gate", "P3", "N4"),
     ("node", "x", "X", "N3S"),
@@ -879,7 +886,7 @@ def driver_output(s, links, lines):
 
 def driver_logic(s, links, lines):
     cell, xs = s.cell, s.xs
-    for node in ("supply_a", "supply_b", "supply_c"):
+    for node in ("n1s", "supply_a", "supply_b", "supply_c"):
         supply(s, node, "p")
     for node in ("supply_a", "y"):
         supply(s, node, "n")
@@ -912,7 +919,7 @@ def driver_logic(s, links, lines):
     run(s, 3, xs["dinb"], xs["P5"])
 
     # DIN from the bottom edge
-    bar(s, ["P1", "N1", "P3", "N4"], 4, xs["P1"])
+    bar(s, ["P1", "N1", "N11", "P3", "N4"], 4, xs["P1"])
     run(s, 4, xs["P1"], xs["supply_a"])
     via1(cell, xs["supply_a"], s.track(4))
     return s
@@ -924,7 +931,7 @@ def driver_logic(s, links, lines):
 # name, plan, sizes, first Activ edge (x), tracks, VSS on top, router
 STRIPS = [
     ("driver_logic",  DRIVER_LOGIC_PLAN,  DRIVER_SIZES,    1450, 5, True,  driver_logic),
-    ("driver_output", DRIVER_OUTPUT_PLAN, DRIVER_SIZES,    1430, 4, False, driver_output),
+    ("driver_output", DRIVER_OUTPUT_PLAN, DRIVER_SIZES,    1730, 4, False, driver_output),
     ("sense_output",  SENSE_OUTPUT_PLAN,  SENSE_SIZES,     1740, 3, True,  sense_output),
     ("sense_latch",   SENSE_LATCH_PLAN,   SENSE_SIZES,     600,  5, False, sense_latch),
     ("precharge",     PRECHARGE_PLAN,     PRECHARGE_SIZES, 2300, 5, True,  precharge),
