@@ -35,6 +35,10 @@ CELL_SIZES = {
 
 STACK_CELLS = 4
 
+# The column's wire loads in the benches and the clock replica are sized for
+# this pitch, so the cell is drawn to it and its spare room takes up growth.
+PITCH = (7760, 3600)
+
 # ---------------------------------------------------------------------------
 # Periphery sizes (nm), as in cells/illum_precharge.spice, illum_sense.spice
 # and illum_wbl_driver.spice
@@ -131,6 +135,7 @@ METAL_SPACE     = 210   # M2.b, M3.b
 METAL_ENDCAP    = 50    # M2.c1, M3.c1
 PSD_OVER_GATE   = 300   # pSD.i
 NWELL_OVER_P    = 310   # NW.c
+NWELL_TO_N      = 310   # NW.d
 NWELL_OVER_TAP  = 240   # NW.e
 
 # Derived shapes
@@ -291,9 +296,19 @@ def place(plan, sizes, x_start):
     return xs, widths
 
 
-def draw_row(cell, plan, sizes, xs, row, y):
-    """Activ, gates with end caps, contacts and pads of one row; returns its Activ extent."""
+def draw_row(cell, plan, sizes, xs, row, y, downward=False):
+    """Activ, gates with end caps, contacts and pads of one row; returns its Activ extent.
+
+    Shapes are centred on y, or with downward set, those taller than a landing
+    keep the landing's upper edge and grow below it.
+    """
     side = 1 if row == "p" else 2
+
+    def span(height):
+        if downward and height > LANDING:
+            return y + LANDING // 2 - height, y + LANDING // 2
+        return y - height // 2, y + height // 2
+
     extent = [None, None]
     for index, column in enumerate(plan):
         if column[0] == "node":
@@ -302,7 +317,7 @@ def draw_row(cell, plan, sizes, xs, row, y):
                 continue
             x = xs[column[1]]
             height = landing_height(plan, sizes, index, side)
-            centred(cell, "activ", x, y, LANDING, height)
+            box(cell, "activ", x - LANDING // 2, span(height)[0], x + LANDING // 2, span(height)[1])
             centred(cell, "cont", x, y, CONT, CONT)
             centred(cell, "metal1", x, y, PAD, PAD)
             extent[0] = x - LANDING // 2 if extent[0] is None else extent[0]
@@ -317,18 +332,20 @@ def draw_row(cell, plan, sizes, xs, row, y):
                                      for column in sides):
                 raise ValueError(f"{name} needs a contacted node on each side in its row")
             left, right = (xs[column[1]] for column in sides)
-            box(cell, "activ", left, y - width // 2, right, y + width // 2)
-            centred(cell, "gatpoly", xs[name], y, length, width + 2 * ENDCAP)
+            bottom, top = span(width)
+            box(cell, "activ", left, bottom, right, top)
+            box(cell, "gatpoly", xs[name] - length // 2, bottom - ENDCAP,
+                xs[name] + length // 2, top + ENDCAP)
     return extent
 
 
-def draw_pmos_implant(cell, extent, y, height, well=False):
+def draw_pmos_implant(cell, extent, bottom, top, well=False):
     """pSD over a PMOS row, and NWell for a row that has none around it."""
-    box(cell, "psd", extent[0] - PSD_OVER_GATE, y - height // 2 - PSD_OVER_GATE,
-        extent[1] + PSD_OVER_GATE, y + height // 2 + PSD_OVER_GATE)
+    box(cell, "psd", extent[0] - PSD_OVER_GATE, bottom - PSD_OVER_GATE,
+        extent[1] + PSD_OVER_GATE, top + PSD_OVER_GATE)
     if well:
-        box(cell, "nwell", extent[0] - NWELL_OVER_P, y - height // 2 - NWELL_OVER_P,
-            extent[1] + NWELL_OVER_P, y + height // 2 + NWELL_OVER_P)
+        box(cell, "nwell", extent[0] - NWELL_OVER_P, bottom - NWELL_OVER_P,
+            extent[1] + NWELL_OVER_P, top + NWELL_OVER_P)
 
 
 def rail(cell, y, width, supply):
@@ -379,9 +396,17 @@ CELL_PLAN = [
 def bitcell(sizes=CELL_SIZES):
     """The 13T cell between a VSS rail at y = 0 and a VDD rail at its top edge."""
     cell = gdstk.Cell("illum_cell13t")
-    xs, widths = place(CELL_PLAN, sizes, MARGIN)
     high_p = row_height(CELL_PLAN, sizes, 1)
     high_n = row_height(CELL_PLAN, sizes, 2)
+
+    # Growth takes the left margin first and then the right, down to NW.c.
+    packed = place(CELL_PLAN, sizes, 0)[0]["rbl"] + LANDING // 2
+    left = max(NWELL_OVER_P, PITCH[0] - packed - MARGIN)
+    xs, widths = place(CELL_PLAN, sizes, left)
+    width = PITCH[0]
+    if width - xs["rbl"] - LANDING // 2 < NWELL_OVER_P:
+        raise ValueError(f"the cell's devices need {packed + 2 * NWELL_OVER_P} nm, "
+                         f"more than its {PITCH[0]} nm width")
 
     # Heights
     low = max(RAIL // 2 + METAL1_SPACE + VIA_PAD[1] // 2,      # B bridge, RWL drop and track
@@ -394,18 +419,28 @@ def bitcell(sizes=CELL_SIZES):
     y_word = y_gate + TRACK_PITCH                              # WWL bar and Metal1
     y_q = y_word + TRACK_PITCH                                 # Q across the cell
     y_p = y_q + TRACK // 2 + METAL1_SPACE + PAD // 2
-    y_bridge = y_p + high_p // 2 + ENDCAP + POLY_SPACE + POLY // 2   # A bridge
+    p_top = y_p + LANDING // 2
+    y_bridge = p_top + ENDCAP + POLY_SPACE + POLY // 2         # A bridge
     height = snap(y_bridge + VIA_PAD[1] // 2 + METAL1_SPACE + RAIL // 2)
-    width = snap(xs["rbl"] + LANDING // 2 + MARGIN)
+    if height > PITCH[1]:
+        raise ValueError(f"the cell needs {height} nm, more than its {PITCH[1]} nm height")
+
+    # The PMOS row grows down towards the gate contacts and the NMOS row.
+    p_bottom = p_top - high_p
+    floor = max(y_gate + POLY_PAD // 2 + POLY_SPACE + ENDCAP,
+                y_n + high_n // 2 + NWELL_TO_N + NWELL_OVER_P)
+    if p_bottom < floor:
+        raise ValueError(f"the PMOS row is {high_p} nm tall, {floor - p_bottom} nm more "
+                         f"than the cell has room for")
+    height = PITCH[1]
 
     # Devices
-    extent_p = draw_row(cell, CELL_PLAN, sizes, xs, "p", y_p)
+    extent_p = draw_row(cell, CELL_PLAN, sizes, xs, "p", y_p, downward=True)
     draw_row(cell, CELL_PLAN, sizes, xs, "n", y_n)
-    draw_pmos_implant(cell, extent_p, y_p, high_p)
+    draw_pmos_implant(cell, extent_p, p_bottom, p_top)
 
     # Wells, taps and rails
-    box(cell, "nwell", 0, y_p - high_p // 2 - NWELL_OVER_P, width,
-        height + LANDING // 2 + NWELL_OVER_TAP)
+    box(cell, "nwell", 0, p_bottom - NWELL_OVER_P, width, height + LANDING // 2 + NWELL_OVER_TAP)
     rail(cell, 0, width, "VSS")
     rail(cell, height, width, "VDD")
 
@@ -500,7 +535,7 @@ def bitcell(sizes=CELL_SIZES):
     via1(cell, vdd_track, height, along="v")
 
     # Ports
-    middle = height // 2
+    middle = snap(height / 2)
     for name, x in (("WBL", xs["wbl"]), ("RBL", xs["rbl"])):
         label(cell, "metal2", name, x, middle, (x - 100, middle - 100, x + 100, middle + 100))
     for name, y in (("WWL", y_word), ("RWL", low)):
@@ -587,7 +622,7 @@ def strip(cell, plan, sizes, x_start, tracks, base, flipped, width):
     extent = draw_row(cell, plan, sizes, xs, "p", s.row("p"))
     if nmos:
         draw_row(cell, plan, sizes, xs, "n", s.row("n"))
-    draw_pmos_implant(cell, extent, s.row("p"), high_p)
+    draw_pmos_implant(cell, extent, s.row("p") - high_p // 2, s.row("p") + high_p // 2)
     box(cell, "nwell", 0, s.y(well), width, s.y(height + LANDING // 2 + NWELL_OVER_TAP))
     rail(cell, s.rail("n"), width, "VSS")
     rail(cell, s.rail("p"), width, "VDD")
