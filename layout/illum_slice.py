@@ -353,9 +353,10 @@ def rail(cell, y, width, supply):
     tap_end = MARGIN - LANDING // 2
     box(cell, "activ", tap_end, y - LANDING // 2, width - tap_end, y + LANDING // 2)
     hbar(cell, "metal1", y, 0, width, RAIL)
+    # The tap's pSD runs to both edges, so that it merges with the next
+    # column's instead of leaving a gap under pSD.b.
     if supply == "VSS":
-        box(cell, "psd", tap_end - LANDING // 2, y - PSD_OVER_GATE,
-            width - tap_end + LANDING // 2, y + PSD_OVER_GATE)
+        box(cell, "psd", 0, y - PSD_OVER_GATE, width, y + PSD_OVER_GATE)
     count = (width - 2 * tap_end - LANDING) // TAP_PITCH + 1
     first = (width - (count - 1) * TAP_PITCH) // 2
     for n in range(count):
