@@ -400,14 +400,13 @@ def bitcell(sizes=CELL_SIZES):
     high_p = row_height(CELL_PLAN, sizes, 1)
     high_n = row_height(CELL_PLAN, sizes, 2)
 
-    # Growth takes the left margin first and then the right, down to NW.c.
+    # Devices centred in the pitch, with at least NW.c at either edge
     packed = place(CELL_PLAN, sizes, 0)[0]["rbl"] + LANDING // 2
-    left = max(NWELL_OVER_P, PITCH[0] - packed - MARGIN)
-    xs, widths = place(CELL_PLAN, sizes, left)
-    width = PITCH[0]
-    if width - xs["rbl"] - LANDING // 2 < NWELL_OVER_P:
+    if packed + 2 * NWELL_OVER_P > PITCH[0]:
         raise ValueError(f"the cell's devices need {packed + 2 * NWELL_OVER_P} nm, "
                          f"more than its {PITCH[0]} nm width")
+    xs, widths = place(CELL_PLAN, sizes, snap((PITCH[0] - packed) / 2))
+    width = PITCH[0]
 
     # Heights
     low = max(RAIL // 2 + METAL1_SPACE + VIA_PAD[1] // 2,      # B bridge, RWL drop and track
