@@ -1068,6 +1068,12 @@ def slice_cell(cell):
 
 
 def main():
+    # Shapes are centred on their devices, so a size must halve onto the grid.
+    for sizes in (CELL_SIZES, PRECHARGE_SIZES, SENSE_SIZES, DRIVER_SIZES):
+        for name, (_, width, length) in sizes.items():
+            if width % (2 * GRID) or length % (2 * GRID):
+                raise ValueError(f"{name} is {width} by {length} nm, off the {2 * GRID} nm step")
+
     library = gdstk.Library("illum", unit=1e-6, precision=1e-9)
     cell = bitcell()
     top, others, periphery = slice_cell(cell)
