@@ -35,7 +35,7 @@ CELL_SIZES = {
 
 STACK_CELLS = 4
 
-# The column's wire loads in the benches and the clock replica are sized for
+# The wire loads of the generated netlists and of the clock's replicas assume
 # this pitch, so the cell is drawn to it and its spare room takes up growth.
 PITCH = (7760, 3600)
 
