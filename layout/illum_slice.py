@@ -35,13 +35,17 @@ CELL_SIZES = {
 
 STACK_CELLS = 4
 
+# The wire loads of the generated netlists and of the clock's replicas assume
+# this pitch, so the cell is drawn to it and its spare room takes up growth.
+PITCH = (7760, 3600)
+
 # ---------------------------------------------------------------------------
 # Periphery sizes (nm), as in cells/illum_precharge.spice, illum_sense.spice
 # and illum_wbl_driver.spice
 # ---------------------------------------------------------------------------
 PRECHARGE_SIZES = {
-    "P1": ("p", 1500, 250),
-    "P2": ("p", 1500, 250),
+    "P1": ("p", 1000, 250),
+    "P2": ("p", 1000, 250),
     "P3": ("p", 150, 2000),
     "P4": ("p", 300, 130),
 }
@@ -50,6 +54,7 @@ SENSE_SIZES = {
     "P1":   ("p", 1200, 500),
     "N10":  ("n", 150, 130),
     "N11":  ("n", 600, 130),
+    "N12":  ("n", 600, 130),
     "TN0":  ("n", 400, 130),
     "TN1":  ("n", 400, 130),
     "TP":   ("p", 300, 350),
@@ -69,24 +74,25 @@ SENSE_SIZES = {
 
 DRIVER_SIZES = {
     "P1":  ("p", 300, 250),
-    "N1":  ("n", 150, 130),
+    "N1":  ("n", 300, 130),
+    "N11": ("n", 300, 130),
     "P2":  ("p", 300, 130),
     "P3":  ("p", 300, 130),
-    "N2":  ("n", 800, 130),
-    "N3":  ("n", 800, 130),
-    "N4":  ("n", 800, 130),
+    "N2":  ("n", 500, 130),
+    "N3":  ("n", 500, 130),
+    "N4":  ("n", 500, 130),
     "P4":  ("p", 300, 130),
     "P5":  ("p", 300, 130),
-    "N5":  ("n", 600, 130),
-    "N6":  ("n", 600, 130),
-    "N7":  ("n", 600, 130),
-    "P6":  ("p", 600, 180),
-    "P7":  ("p", 600, 180),
+    "N5":  ("n", 400, 130),
+    "N6":  ("n", 400, 130),
+    "N7":  ("n", 400, 130),
+    "P6":  ("p", 600, 250),
+    "P7":  ("p", 600, 250),
     "N8":  ("n", 300, 130),
-    "P8":  ("p", 2000, 180),
-    "P9":  ("p", 2000, 180),
-    "N9":  ("n", 1200, 130),
-    "N10": ("n", 1200, 130),
+    "P8":  ("p", 2000, 250),
+    "P9":  ("p", 2000, 250),
+    "N9":  ("n", 800, 130),
+    "N10": ("n", 800, 130),
 }
 
 # ---------------------------------------------------------------------------
@@ -129,6 +135,7 @@ METAL_SPACE     = 210   # M2.b, M3.b
 METAL_ENDCAP    = 50    # M2.c1, M3.c1
 PSD_OVER_GATE   = 300   # pSD.i
 NWELL_OVER_P    = 310   # NW.c
+NWELL_TO_N      = 310   # NW.d
 NWELL_OVER_TAP  = 240   # NW.e
 
 # Derived shapes
@@ -289,9 +296,19 @@ def place(plan, sizes, x_start):
     return xs, widths
 
 
-def draw_row(cell, plan, sizes, xs, row, y):
-    """Activ, gates with end caps, contacts and pads of one row; returns its Activ extent."""
+def draw_row(cell, plan, sizes, xs, row, y, downward=False):
+    """Activ, gates with end caps, contacts and pads of one row; returns its Activ extent.
+
+    Shapes are centred on y, or with downward set, those taller than a landing
+    keep the landing's upper edge and grow below it.
+    """
     side = 1 if row == "p" else 2
+
+    def span(height):
+        if downward and height > LANDING:
+            return y + LANDING // 2 - height, y + LANDING // 2
+        return y - height // 2, y + height // 2
+
     extent = [None, None]
     for index, column in enumerate(plan):
         if column[0] == "node":
@@ -300,7 +317,7 @@ def draw_row(cell, plan, sizes, xs, row, y):
                 continue
             x = xs[column[1]]
             height = landing_height(plan, sizes, index, side)
-            centred(cell, "activ", x, y, LANDING, height)
+            box(cell, "activ", x - LANDING // 2, span(height)[0], x + LANDING // 2, span(height)[1])
             centred(cell, "cont", x, y, CONT, CONT)
             centred(cell, "metal1", x, y, PAD, PAD)
             extent[0] = x - LANDING // 2 if extent[0] is None else extent[0]
@@ -315,18 +332,20 @@ def draw_row(cell, plan, sizes, xs, row, y):
                                      for column in sides):
                 raise ValueError(f"{name} needs a contacted node on each side in its row")
             left, right = (xs[column[1]] for column in sides)
-            box(cell, "activ", left, y - width // 2, right, y + width // 2)
-            centred(cell, "gatpoly", xs[name], y, length, width + 2 * ENDCAP)
+            bottom, top = span(width)
+            box(cell, "activ", left, bottom, right, top)
+            box(cell, "gatpoly", xs[name] - length // 2, bottom - ENDCAP,
+                xs[name] + length // 2, top + ENDCAP)
     return extent
 
 
-def draw_pmos_implant(cell, extent, y, height, well=False):
+def draw_pmos_implant(cell, extent, bottom, top, well=False):
     """pSD over a PMOS row, and NWell for a row that has none around it."""
-    box(cell, "psd", extent[0] - PSD_OVER_GATE, y - height // 2 - PSD_OVER_GATE,
-        extent[1] + PSD_OVER_GATE, y + height // 2 + PSD_OVER_GATE)
+    box(cell, "psd", extent[0] - PSD_OVER_GATE, bottom - PSD_OVER_GATE,
+        extent[1] + PSD_OVER_GATE, top + PSD_OVER_GATE)
     if well:
-        box(cell, "nwell", extent[0] - NWELL_OVER_P, y - height // 2 - NWELL_OVER_P,
-            extent[1] + NWELL_OVER_P, y + height // 2 + NWELL_OVER_P)
+        box(cell, "nwell", extent[0] - NWELL_OVER_P, bottom - NWELL_OVER_P,
+            extent[1] + NWELL_OVER_P, top + NWELL_OVER_P)
 
 
 def rail(cell, y, width, supply):
@@ -334,9 +353,10 @@ def rail(cell, y, width, supply):
     tap_end = MARGIN - LANDING // 2
     box(cell, "activ", tap_end, y - LANDING // 2, width - tap_end, y + LANDING // 2)
     hbar(cell, "metal1", y, 0, width, RAIL)
+    # The tap's pSD runs to both edges, so that it merges with the next
+    # column's instead of leaving a gap under pSD.b.
     if supply == "VSS":
-        box(cell, "psd", tap_end - LANDING // 2, y - PSD_OVER_GATE,
-            width - tap_end + LANDING // 2, y + PSD_OVER_GATE)
+        box(cell, "psd", 0, y - PSD_OVER_GATE, width, y + PSD_OVER_GATE)
     count = (width - 2 * tap_end - LANDING) // TAP_PITCH + 1
     first = (width - (count - 1) * TAP_PITCH) // 2
     for n in range(count):
@@ -377,9 +397,16 @@ CELL_PLAN = [
 def bitcell(sizes=CELL_SIZES):
     """The 13T cell between a VSS rail at y = 0 and a VDD rail at its top edge."""
     cell = gdstk.Cell("illum_cell13t")
-    xs, widths = place(CELL_PLAN, sizes, MARGIN)
     high_p = row_height(CELL_PLAN, sizes, 1)
     high_n = row_height(CELL_PLAN, sizes, 2)
+
+    # Devices centred in the pitch, with at least NW.c at either edge
+    packed = place(CELL_PLAN, sizes, 0)[0]["rbl"] + LANDING // 2
+    if packed + 2 * NWELL_OVER_P > PITCH[0]:
+        raise ValueError(f"the cell's devices need {packed + 2 * NWELL_OVER_P} nm, "
+                         f"more than its {PITCH[0]} nm width")
+    xs, widths = place(CELL_PLAN, sizes, snap((PITCH[0] - packed) / 2))
+    width = PITCH[0]
 
     # Heights
     low = max(RAIL // 2 + METAL1_SPACE + VIA_PAD[1] // 2,      # B bridge, RWL drop and track
@@ -392,18 +419,28 @@ def bitcell(sizes=CELL_SIZES):
     y_word = y_gate + TRACK_PITCH                              # WWL bar and Metal1
     y_q = y_word + TRACK_PITCH                                 # Q across the cell
     y_p = y_q + TRACK // 2 + METAL1_SPACE + PAD // 2
-    y_bridge = y_p + high_p // 2 + ENDCAP + POLY_SPACE + POLY // 2   # A bridge
+    p_top = y_p + LANDING // 2
+    y_bridge = p_top + ENDCAP + POLY_SPACE + POLY // 2         # A bridge
     height = snap(y_bridge + VIA_PAD[1] // 2 + METAL1_SPACE + RAIL // 2)
-    width = snap(xs["rbl"] + LANDING // 2 + MARGIN)
+    if height > PITCH[1]:
+        raise ValueError(f"the cell needs {height} nm, more than its {PITCH[1]} nm height")
+
+    # The PMOS row grows down towards the gate contacts and the NMOS row.
+    p_bottom = p_top - high_p
+    floor = max(y_gate + POLY_PAD // 2 + POLY_SPACE + ENDCAP,
+                y_n + high_n // 2 + NWELL_TO_N + NWELL_OVER_P)
+    if p_bottom < floor:
+        raise ValueError(f"the PMOS row is {high_p} nm tall, {floor - p_bottom} nm more "
+                         f"than the cell has room for")
+    height = PITCH[1]
 
     # Devices
-    extent_p = draw_row(cell, CELL_PLAN, sizes, xs, "p", y_p)
+    extent_p = draw_row(cell, CELL_PLAN, sizes, xs, "p", y_p, downward=True)
     draw_row(cell, CELL_PLAN, sizes, xs, "n", y_n)
-    draw_pmos_implant(cell, extent_p, y_p, high_p)
+    draw_pmos_implant(cell, extent_p, p_bottom, p_top)
 
     # Wells, taps and rails
-    box(cell, "nwell", 0, y_p - high_p // 2 - NWELL_OVER_P, width,
-        height + LANDING // 2 + NWELL_OVER_TAP)
+    box(cell, "nwell", 0, p_bottom - NWELL_OVER_P, width, height + LANDING // 2 + NWELL_OVER_TAP)
     rail(cell, 0, width, "VSS")
     rail(cell, height, width, "VDD")
 
@@ -498,7 +535,7 @@ def bitcell(sizes=CELL_SIZES):
     via1(cell, vdd_track, height, along="v")
 
     # Ports
-    middle = height // 2
+    middle = snap(height / 2)
     for name, x in (("WBL", xs["wbl"]), ("RBL", xs["rbl"])):
         label(cell, "metal2", name, x, middle, (x - 100, middle - 100, x + 100, middle + 100))
     for name, y in (("WWL", y_word), ("RWL", low)):
@@ -585,7 +622,7 @@ def strip(cell, plan, sizes, x_start, tracks, base, flipped, width):
     extent = draw_row(cell, plan, sizes, xs, "p", s.row("p"))
     if nmos:
         draw_row(cell, plan, sizes, xs, "n", s.row("n"))
-    draw_pmos_implant(cell, extent, s.row("p"), high_p)
+    draw_pmos_implant(cell, extent, s.row("p") - high_p // 2, s.row("p") + high_p // 2)
     box(cell, "nwell", 0, s.y(well), width, s.y(height + LANDING // 2 + NWELL_OVER_TAP))
     rail(cell, s.rail("n"), width, "VSS")
     rail(cell, s.rail("p"), width, "VDD")
@@ -713,6 +750,8 @@ SENSE_LATCH_PLAN = [
     ("gate", "P1", "N10"),
     ("node", "n10s", "VDD", "N10S"),
     ("gate", None, "N11"),
+    ("node", "n11s", None, "N11S"),
+    ("gate", None, "N12"),
     ("node", "vss_right", None, "VSS"),
 ]
 
@@ -760,7 +799,8 @@ def sense_latch(s, links, lines):
     run(s, 1, xs["fp"], xs["x"])
 
     # SEN
-    gate(s, "N11", 1)
+    for name in ("N11", "N12"):
+        gate(s, name, 1)
     run(s, 1, xs["N11"], xs["vss_right"])
     via_stack(cell, xs["vss_right"], s.track(1))
     lines["SEN"] = s.track(1)
@@ -828,6 +868,8 @@ DRIVER_OUTPUT_PLAN = [
 DRIVER_LOGIC_PLAN = [
     ("node", "dinb", "DINB", "DINB"),
     ("gate", "P1", "N1"),
+    ("node", "n1s", "VDD", "N1S"),
+    ("gate", None, "N11"),
     ("node", "supply_a", "VDD", "VSS"),
     ("gate", "P3", "N4"),
     ("node", "x", "X", "N3S"),
@@ -879,7 +921,7 @@ def driver_output(s, links, lines):
 
 def driver_logic(s, links, lines):
     cell, xs = s.cell, s.xs
-    for node in ("supply_a", "supply_b", "supply_c"):
+    for node in ("n1s", "supply_a", "supply_b", "supply_c"):
         supply(s, node, "p")
     for node in ("supply_a", "y"):
         supply(s, node, "n")
@@ -912,7 +954,7 @@ def driver_logic(s, links, lines):
     run(s, 3, xs["dinb"], xs["P5"])
 
     # DIN from the bottom edge
-    bar(s, ["P1", "N1", "P3", "N4"], 4, xs["P1"])
+    bar(s, ["P1", "N1", "N11", "P3", "N4"], 4, xs["P1"])
     run(s, 4, xs["P1"], xs["supply_a"])
     via1(cell, xs["supply_a"], s.track(4))
     return s
@@ -924,7 +966,7 @@ def driver_logic(s, links, lines):
 # name, plan, sizes, first Activ edge (x), tracks, VSS on top, router
 STRIPS = [
     ("driver_logic",  DRIVER_LOGIC_PLAN,  DRIVER_SIZES,    1450, 5, True,  driver_logic),
-    ("driver_output", DRIVER_OUTPUT_PLAN, DRIVER_SIZES,    1430, 4, False, driver_output),
+    ("driver_output", DRIVER_OUTPUT_PLAN, DRIVER_SIZES,    1730, 4, False, driver_output),
     ("sense_output",  SENSE_OUTPUT_PLAN,  SENSE_SIZES,     1740, 3, True,  sense_output),
     ("sense_latch",   SENSE_LATCH_PLAN,   SENSE_SIZES,     600,  5, False, sense_latch),
     ("precharge",     PRECHARGE_PLAN,     PRECHARGE_SIZES, 2300, 5, True,  precharge),
@@ -1026,6 +1068,12 @@ def slice_cell(cell):
 
 
 def main():
+    # Shapes are centred on their devices, so a size must halve onto the grid.
+    for sizes in (CELL_SIZES, PRECHARGE_SIZES, SENSE_SIZES, DRIVER_SIZES):
+        for name, (_, width, length) in sizes.items():
+            if width % (2 * GRID) or length % (2 * GRID):
+                raise ValueError(f"{name} is {width} by {length} nm, off the {2 * GRID} nm step")
+
     library = gdstk.Library("illum", unit=1e-6, precision=1e-9)
     cell = bitcell()
     top, others, periphery = slice_cell(cell)
