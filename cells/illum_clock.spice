@@ -165,17 +165,18 @@ XN21B N21S ACK   VSS   VSS sg13_lv_nmos w=1.00u l=0.13u as=0.300p ad=0.300p ps=2
 * ---------------------------------------------------------------------------
 * Dummy write wordline
 * ---------------------------------------------------------------------------
-* Replica of the write decoder's NAND3 and wordline inverter on CK. The
-* whole NMOS stack is gated by CK to keep its standby leakage low, and two PMOS
-* are held off so that the rising edge, which times the release, has one
-* PMOS as in the decoder. The inverter's NMOS is kept weak so the dummy line
-* falls no sooner than the far end of a real write wordline.
+* Replica of the write decoder's NAND3 and wordline inverter on CK and WE,
+* so it fires only in a write cycle, as the write wordlines do. CK drives
+* two of the NMOS stack to keep its standby leakage low, and the rising
+* edge, which times the release, has one PMOS on as in the decoder. The
+* inverter's NMOS is kept weak so the dummy line falls no sooner than the
+* far end of a real write wordline.
 XP24A DN   CK    VDD   VDD sg13_lv_pmos w=0.60u l=0.13u as=0.180p ad=0.180p ps=1.8u pd=1.8u
-XP24B DN   VDD   VDD   VDD sg13_lv_pmos w=0.60u l=0.13u as=0.180p ad=0.180p ps=1.8u pd=1.8u
+XP24B DN   WE    VDD   VDD sg13_lv_pmos w=0.60u l=0.13u as=0.180p ad=0.180p ps=1.8u pd=1.8u
 XP24C DN   VDD   VDD   VDD sg13_lv_pmos w=0.60u l=0.13u as=0.180p ad=0.180p ps=1.8u pd=1.8u
 XN24A DN   CK    N24S  VSS sg13_lv_nmos w=0.60u l=0.13u as=0.180p ad=0.180p ps=1.8u pd=1.8u
 XN24B N24S CK    N24T  VSS sg13_lv_nmos w=0.60u l=0.13u as=0.180p ad=0.180p ps=1.8u pd=1.8u
-XN24C N24T CK    VSS   VSS sg13_lv_nmos w=0.60u l=0.13u as=0.180p ad=0.180p ps=1.8u pd=1.8u
+XN24C N24T WE    VSS   VSS sg13_lv_nmos w=0.60u l=0.13u as=0.180p ad=0.180p ps=1.8u pd=1.8u
 
 XP25 DWL   DN    VDD   VDD sg13_lv_pmos w=0.50u l=0.50u as=0.150p ad=0.150p ps=1.6u pd=1.6u
 XN25 DWL   DN    VSS   VSS sg13_lv_nmos w=0.50u l=0.13u as=0.150p ad=0.150p ps=1.6u pd=1.6u
