@@ -32,9 +32,12 @@ XN2 QB2 B   VSS VSS sg13_lv_nmos w=0.15u l=0.13u as=0.045p ad=0.045p ps=0.9u pd=
 * ---------------------------------------------------------------------------
 * Weak feedback to A and B
 * ---------------------------------------------------------------------------
-* N5 fights N7 for the whole of a write of 1, so it is long and narrow.
+* N5 fights N7 for the whole of a write of 1, so it is narrow. It is 8 um
+* long so that its gate, about 1.2 um2, couples a positive strike at QB2
+* onto B and N2 pulls QB2 back, and so that it drains B into a falling Q
+* too slowly to undo that. At 1 um B was emptied within 50 ps.
 XP5 A   QB2 Q   VDD sg13_lv_pmos w=0.15u l=1.00u as=0.045p ad=0.045p ps=0.9u pd=0.9u
-XN5 B   QB2 Q   VSS sg13_lv_nmos w=0.15u l=1.00u as=0.045p ad=0.045p ps=0.9u pd=0.9u
+XN5 B   QB2 Q   VSS sg13_lv_nmos w=0.15u l=8.00u as=0.045p ad=0.045p ps=0.9u pd=0.9u
 
 * ---------------------------------------------------------------------------
 * Write access
