@@ -10,11 +10,13 @@
 * ---------------------------------------------------------------------------
 * Q drivers
 * ---------------------------------------------------------------------------
-* P3 and P4 leak in every stored 0, so they are 0.5 um long, where the
-* PMOS off-current at fast_hot is an eighth of the minimum length's.
-XP3 Q   QB1 VDD VDD sg13_lv_pmos w=0.30u l=0.50u as=0.090p ad=0.090p ps=1.2u pd=1.2u
+* P3 and P4 leak in every stored 0, so they are long. P3 is twice as wide
+* so that Q climbs back against N4 while a struck QB2 is still being pulled
+* down. P4 is 1 um long so that Q stays low while P2 restores a QB2 struck
+* below ground in a stored 0.
+XP3 Q   QB1 VDD VDD sg13_lv_pmos w=0.60u l=0.50u as=0.180p ad=0.180p ps=1.8u pd=1.8u
 XN3 Q   QB1 VSS VSS sg13_lv_nmos w=0.15u l=0.13u as=0.045p ad=0.045p ps=0.9u pd=0.9u
-XP4 Q   QB2 VDD VDD sg13_lv_pmos w=0.30u l=0.50u as=0.090p ad=0.090p ps=1.2u pd=1.2u
+XP4 Q   QB2 VDD VDD sg13_lv_pmos w=0.30u l=1.00u as=0.090p ad=0.090p ps=1.2u pd=1.2u
 XN4 Q   QB2 VSS VSS sg13_lv_nmos w=0.15u l=0.13u as=0.045p ad=0.045p ps=0.9u pd=0.9u
 
 * ---------------------------------------------------------------------------
