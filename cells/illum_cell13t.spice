@@ -10,13 +10,11 @@
 * ---------------------------------------------------------------------------
 * Q drivers
 * ---------------------------------------------------------------------------
-* P3 and P4 leak in every stored 0, so they are long. P3 is twice as wide
-* so that Q climbs back against N4 while a struck QB2 is still being pulled
-* down. P4 is 1 um long so that Q stays low while P2 restores a QB2 struck
-* below ground in a stored 0.
-XP3 Q   QB1 VDD VDD sg13_lv_pmos w=0.60u l=0.50u as=0.180p ad=0.180p ps=1.8u pd=1.8u
+* P3 and P4 leak in every stored 0, so they are 0.5 um long, where the
+* PMOS off-current at fast_hot is an eighth of the minimum length's.
+XP3 Q   QB1 VDD VDD sg13_lv_pmos w=0.30u l=0.50u as=0.090p ad=0.090p ps=1.2u pd=1.2u
 XN3 Q   QB1 VSS VSS sg13_lv_nmos w=0.15u l=0.13u as=0.045p ad=0.045p ps=0.9u pd=0.9u
-XP4 Q   QB2 VDD VDD sg13_lv_pmos w=0.30u l=1.00u as=0.090p ad=0.090p ps=1.2u pd=1.2u
+XP4 Q   QB2 VDD VDD sg13_lv_pmos w=0.30u l=0.50u as=0.090p ad=0.090p ps=1.2u pd=1.2u
 XN4 Q   QB2 VSS VSS sg13_lv_nmos w=0.15u l=0.13u as=0.045p ad=0.045p ps=0.9u pd=0.9u
 
 * ---------------------------------------------------------------------------
@@ -34,12 +32,9 @@ XN2 QB2 B   VSS VSS sg13_lv_nmos w=0.15u l=0.13u as=0.045p ad=0.045p ps=0.9u pd=
 * ---------------------------------------------------------------------------
 * Weak feedback to A and B
 * ---------------------------------------------------------------------------
-* N5 fights N7 for the whole of a write of 1, so it is narrow. It is 8 um
-* long so that its gate, about 1.2 um2, couples a positive strike at QB2
-* onto B and N2 pulls QB2 back, and so that it drains B into a falling Q
-* too slowly to undo that. At 1 um B was emptied within 50 ps.
+* N5 fights N7 for the whole of a write of 1, so it is long and narrow.
 XP5 A   QB2 Q   VDD sg13_lv_pmos w=0.15u l=1.00u as=0.045p ad=0.045p ps=0.9u pd=0.9u
-XN5 B   QB2 Q   VSS sg13_lv_nmos w=0.15u l=8.00u as=0.045p ad=0.045p ps=0.9u pd=0.9u
+XN5 B   QB2 Q   VSS sg13_lv_nmos w=0.15u l=1.00u as=0.045p ad=0.045p ps=0.9u pd=0.9u
 
 * ---------------------------------------------------------------------------
 * Write access
