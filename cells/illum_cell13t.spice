@@ -21,11 +21,12 @@ XN4 Q   QB2 VSS VSS sg13_lv_nmos w=0.15u l=0.13u as=0.045p ad=0.045p ps=0.9u pd=
 * QB1 and QB2 drivers
 * ---------------------------------------------------------------------------
 * N1 and N2 must beat P1 and P2 while B is only a threshold below VDD, so
-* both PMOS are narrow. Both leak in every stored 1 with A at VDD, and at
-* 0.35 um they leak less than half as much as at 0.18 um.
-XP1 QB1 A   VDD VDD sg13_lv_pmos w=0.15u l=0.35u as=0.045p ad=0.045p ps=0.9u pd=0.9u
+* both PMOS are narrow. Both leak in every stored 1 with A at VDD, so they
+* are as long as the drawn pitch allows, 0.27 um, where they leak about
+* half as much as at 0.18 um.
+XP1 QB1 A   VDD VDD sg13_lv_pmos w=0.15u l=0.27u as=0.045p ad=0.045p ps=0.9u pd=0.9u
 XN1 QB1 B   VSS VSS sg13_lv_nmos w=0.15u l=0.13u as=0.045p ad=0.045p ps=0.9u pd=0.9u
-XP2 QB2 A   VDD VDD sg13_lv_pmos w=0.15u l=0.35u as=0.045p ad=0.045p ps=0.9u pd=0.9u
+XP2 QB2 A   VDD VDD sg13_lv_pmos w=0.15u l=0.27u as=0.045p ad=0.045p ps=0.9u pd=0.9u
 XN2 QB2 B   VSS VSS sg13_lv_nmos w=0.15u l=0.13u as=0.045p ad=0.045p ps=0.9u pd=0.9u
 
 * ---------------------------------------------------------------------------
