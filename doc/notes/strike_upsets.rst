@@ -176,12 +176,12 @@ cases flip in every attempt.
 5 Result
 --------
 
-The committed cell is attempt 1 with P2 at 0.35 um as well (commit
-cde864d). It flips the same cases as the cell it replaces at every corner,
-and it brings the leakage row under its limit at 9.54 nA per bit. The 8 um N5
-of attempts 2 and 3 removes two flips but more than doubles the leakage of a
-stored 0, so it is not taken. The table gives the remaining runs of the
-committed cell at commit cde864d (schematic).
+The cell chosen from the attempts is attempt 1 with P2 at 0.35 um as well
+(commit cde864d). It flips the same cases as the cell it replaces at every
+corner, and it brought the leakage row under its limit at 9.54 nA per bit.
+The 8 um N5 of attempts 2 and 3 removes two flips but more than doubles the
+leakage of a stored 0, so it is not taken. The table gives the remaining
+runs of that cell at commit cde864d (schematic).
 
 ====================  ==================================================
 Run                   Result
@@ -192,6 +192,23 @@ write, slow_hot       4.44 ns (write of 1), rail 1.469 V, 0 release errors
 write, fast_hot       0.86 ns (write of 1), rail 1.565 V, 0 release errors
 macro, typical        0 errors in 94 checks (also 0 at 0.8 V)
 macro, sf_cold        0 errors in 94 checks (also 0 at 0.8 V)
+====================  ==================================================
+
+The drawn cell holds P1 and P2 at most 0.27 um long at its 7.76 by 3.60 um
+pitch, so the committed cell has both at 0.27 um (commit e505d59, on the
+periphery with the read-wordline header and the leaner replica). The table
+gives its runs (``signoff sim signoff/illum.toml BENCH --corner CORNER``,
+schematic cell in the extracted slice).
+
+====================  ==================================================
+Run                   Result
+====================  ==================================================
+strike, typical       9 flips, the same cases
+strike, slow_cold     9 flips, the same cases
+leakage, fast_hot     9.29 nA per bit (one 1 among fifteen 0s); stored 0
+                      7.38 to 7.41 nA, stored 1 6.69 to 10.22 nA
+write, slow_cold      5.70 ns (write of 1), rail 1.469 V, 0 release errors
+write, sf_cold        3.63 ns (write of 1), rail 1.463 V, 0 release errors
 ====================  ==================================================
 
 Both strike rows stay pending. Five of the nine flips come from the floating
