@@ -198,7 +198,7 @@ The drawn cell holds P1 and P2 at most 0.27 um long at its 7.76 by 3.60 um
 pitch, so the committed cell has both at 0.27 um (commit e505d59, on the
 periphery with the read-wordline header and the leaner replica). The table
 gives its runs (``signoff sim signoff/illum.toml BENCH --corner CORNER``,
-schematic cell in the extracted slice).
+schematic cells; the write bench holds the extracted slice).
 
 ====================  ==================================================
 Run                   Result
