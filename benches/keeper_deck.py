@@ -17,7 +17,7 @@ CRITICAL_COLUMN = 15
 
 INPUTS_NS    = 1.0
 RISE_NS      = 8.0
-HIGH_NS      = 12.0
+HIGH_NS      = 18.0   # the 10 ns window from RWL15, which rises up to 6.5 ns after CLK
 TAIL_NS      = 4.0
 WINDOW_NS    = 10.0
 EDGE_PS      = 100.0
@@ -73,6 +73,10 @@ def deck():
     out.append("* Each latch starts holding 1, as after an earlier read of 1.")
     for column in range(BITS):
         out.append(latch_ic(sense_stage(column), 1) + f" v(dout{column})={{vdd}}")
+    out.append("* Column 14 holds ones above row 15 in the case taken, so its floating")
+    out.append("* WBL starts at the top, from where the write of 0 pulls it down; at fs its")
+    out.append("* own leakage balance in this data would rest below VDD/2 and hide the edge.")
+    out.append(".ic v(xmacro.wbl14)={vdd}")
     out.append("")
 
     out += [rule, "* Trip point replica", rule,
@@ -88,6 +92,10 @@ def deck():
 
     window = f"{WINDOW_NS:g}n"
     out += [rule, "* Run and figures", rule,
+            "* 1 Tohm from every node: a DC path for the isolated gates of the write",
+            "* decoder, whose operating point is singular at ss and -40 C without one;",
+            "* it adds about 1 pA a node.",
+            ".option rshunt=1e12",
             f".tran 10p {stop:g}n",
             ".control",
             "save v(vdd) v(clk) v(dout15) v(xmacro.rbl15) v(xmacro.rwl15) v(xmacro.wbl15)",
@@ -170,7 +178,10 @@ def deck():
             "echo \"rbl_dip_mv = $&rbl_dip_mv\"",
             "",
             "* trip point of the replica, RBL where SO crosses VDD/2",
-            "dc vtrip 0 $supply_text 2m",
+            "* past VDD, because the kept RBL can end a few mV above it",
+            "let sweep_top = supply + 0.1",
+            "set sweep_text = \"$&sweep_top\"",
+            "dc vtrip 0 $sweep_text 2m",
             "let trip_v = 10",
             "meas dc trip_v find v(trip_rbl) when v(trip_so)=$half_text cross=1",
             "let rbl_margin_mv = 1000 * ($rbl_min_text - trip_v)",
