@@ -75,8 +75,9 @@ sf_cold    1.35            never       0.70 ns     0.58
 The write bench now also prints the rail at the moment the far cell's Q
 crosses 50% in the write of 1 (``write.vb_at_q50_v``), and the project row
 ``rail_peak`` holds ``write.vb_peak_v`` to at most 1.65 V at every corner.
-The table gives the write bench at commit e6cc28a (``signoff sim
-signoff/illum.toml write --corner CORNER``, schematic). Release errors were 0
+The table gives the write bench on the bootstrap branch before its cells
+were merged in commit 5385f14 (``signoff sim signoff/illum.toml write
+--corner CORNER``, schematic; the branch's own commits are not kept). Release errors were 0
 at every corner.
 
 =========  ==============  ===============  ==========  ==========  ==========
@@ -98,7 +99,7 @@ the selected wordline is still drawing charge from VB, so the rail at Q 50%
 is below VDD.
 
 In the macro bench at sf_cold (``signoff sim signoff/illum.toml macro
---corner sf_cold``, commit e6cc28a, schematic) all 94 checks now pass. The
+--corner sf_cold``, the same branch, schematic) all 94 checks now pass. The
 other corners of that bench were not rerun.
 
 4 Standby leakage
@@ -112,7 +113,7 @@ the second capacitor's driver, and every new device that is off in standby
 is stacked or long.
 
 ========================  ==================  ==================
-Figure                    e99282a (nA)        e6cc28a (nA)
+Figure                    e99282a (nA)        branch (nA)
 ========================  ==================  ==================
 boost_na                  49.8                49.4
 write_decoder_na          59.4                59.3
@@ -125,20 +126,46 @@ per_bit_na                13.76               13.76
 
 The detector threshold still rises at cold, to about 1.20 V at slow_cold, so
 at -40 C every supply below that value gets the full kick. At the crossing
-of ss, 1.32 V and -40 C only C1 kicks, and the rail peaks at 1.58 V against
-1.93 V before the change (``signoff sim signoff/illum.toml write --corner
-slow_cold --at vdd=1.32``, commits e6cc28a and e99282a, schematic). The
-detector decides there only as the kick starts, so C2's plate rises by about
-0.1 V before its gate opens.
+of ss, 1.32 V and -40 C only C1 kicks, and the rail peaks at 1.56 V (write
+bench at the crossing ss_cold_high, commit d55cac2; note on the crossing
+corners) against 1.93 V before the change. The detector decides there only
+as the kick starts, so C2's plate rises by about 0.1 V before its gate
+opens.
 
-Between 0.9 V and the threshold the rail exceeds 1.65 V. It peaks at 1.93 V
-at slow_cold and 1.15 V (``signoff sim signoff/illum.toml write --corner
-slow_cold --at vdd=1.15``, commit e6cc28a, schematic) and at 1.67 V at
-typical and 1.0 V (``--corner typical --at vdd=1.0``). No row covers these
-supplies. Bounding them needs a detector whose threshold moves less with
-temperature, or a kick that stops on the rail itself.
+Between 0.9 V and the threshold the rail exceeds 1.65 V. On commit d55cac2
+it peaks at 1.87 V at slow_cold and 1.15 V (``signoff sim
+signoff/illum.toml write --corner slow_cold --at vdd=1.15``, schematic
+cells) and at 1.62 V at typical and 1.0 V (``--corner typical --at
+vdd=1.0``). No row covers these supplies, and the case is listed in the
+pending list as bootstrap_midsupply. Bounding them needs a detector whose
+threshold moves less with temperature, or a kick that stops on the rail
+itself.
 
-The detector was not run with mismatch. Its threshold sits 0.12 V above
-0.9 V at slow_hot. The kit's mismatch parameters give its diode and
-first-stage NMOS a combined offset of about 20 mV (one sigma, estimated by
-hand), but the column bench's mismatch run has not been repeated.
+6 Results on the committed design
+---------------------------------
+
+The spec run of commit d55cac2 that the faults check makes on an unpatched
+copy (``signoff run signoff/illum.toml --only faults``, on this machine)
+gives the rail_peak row below, with the write of 1 from the write bench at
+the same corners. The slow_cold figures before the revised bench starting
+states (Starting states of the stored-data benches) came from cells that
+did not start as a held 0, and are superseded by these.
+
+=========  ==============  ===============  ==========  ==========
+Corner     Rail peak (V)   Rail at Q 50%    Write of 1  Write of 0
+                           (V)              (ns)        (ns)
+=========  ==============  ===============  ==========  ==========
+typical    1.421           1.395            1.94        0.35
+fast_hot   1.563           1.308            0.86        0.30
+slow_cold  1.469           1.435            5.70        1.06
+slow_hot   1.467           1.415            4.37        0.96
+sf_cold    1.463           1.421            3.63        0.80
+=========  ==============  ===============  ==========  ==========
+
+The detector sees mismatch only in the column bench's 60 samples at
+slow_cold and slow_hot, which run the whole macro at 0.9 V and write both
+values in every sample (mismatch_function, 0 failures); no sample has been
+run near the threshold itself. The threshold sits 0.12 V above 0.9 V at
+slow_hot, and the kit's mismatch coefficients give the diode and the
+first-stage NMOS a combined offset of about 20 mV at one sigma (computed
+from the coefficients, not simulated).

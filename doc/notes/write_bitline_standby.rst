@@ -41,16 +41,16 @@ shared periphery over 256. The table gives the figures of
 ``signoff sim signoff/illum.toml leakage --corner fast_hot`` and
 ``signoff sim signoff/illum.toml strike --corner typical`` (schematic).
 
-==============================  ===================  ===================
-Figure                          Parked low (2953ae2) Floating
-==============================  ===================  ===================
-Leakage per bit, worst pattern  13.55 nA (all 1)     10.37 nA (one 0)
-Stored 0, one cell              7.38 nA              7.38 to 7.39 nA
-Stored 1, one cell              11.70 nA             8.28 to 11.70 nA
-Strike flips at typical         6 of 32              9 of 32
-A of a stored 0 in service      0.12 V               0.86 V
-==============================  ===================  ===================
-
+==============================  =====================  =====================
+Figure                          Parked low (2953ae2)   Floating (c3bc040)
+==============================  =====================  =====================
+Leakage per bit, worst pattern  13.55 nA (all 1)       10.37 nA (one 0)
+Stored 0, one cell              7.38 nA                7.38 to 7.39 nA
+Stored 1, one cell              11.70 nA               8.28 to 11.70 nA
+Strike flips at typical         6 of 32                9 of 32
+A of a stored 0 in service      0.12 V                 0.86 V
+==============================  =====================  =====================
+                       
 The six flips of the parked bitline are the cases that flipped in the first
 cut (+QB1 of a stored 1 in service, +QB2 of a stored 1, -A of a stored 1 in
 service and +B of a stored 0). A floating WBL adds three: a -50 fC strike at
@@ -66,3 +66,35 @@ with it, while a parked bitline leaves the stored 1 at 11.70 nA before any
 periphery, which no sizing attempt on record brings under 10 nA. Neither
 choice meets the strike row, whose open cases are analysed in
 strike_upsets.rst, and the three added flips are listed there.
+
+5 On the final periphery
+------------------------
+
+The periphery was cut further after the choice (a header on the read
+wordline drivers, stacks in the clock gates, a stacked sense footer, a
+leaner replica), and P1 and P2 were lengthened. Both choices were run again
+on that periphery at fast_hot: the floating bitline on commit d55cac2, and
+the parked bitline on a scratch copy of the same commit whose write driver
+is the parked AND of commit 2953ae2 with the final output stack (a stack of
+two 2.0/0.25 um PMOS and a 0.6/0.13 um NMOS). The cell terms are the range
+over the five patterns, the column's periphery is that of the worst
+pattern, and the shared periphery (clock, both decoders, bootstrap and
+input buffers) is 244.5 nA over 256 in both.
+
+==============================  ===================  ===================
+Figure                          Parked low           Floating
+==============================  ===================  ===================
+Leakage per bit, worst pattern  11.30 nA (all 1)     9.29 nA (one 1)
+Stored 0, one cell              7.39 nA              7.38 to 7.41 nA
+Stored 1, one cell              9.83 to 11.52 nA     6.69 to 10.22 nA
+Column periphery                8.21 nA              12.29 nA
+  precharge                     0.04 nA              1.59 nA
+  sense stage                   4.56 nA              4.48 nA
+  write driver                  3.61 nA              6.23 nA
+Shared periphery over 256       0.96 nA              0.96 nA
+==============================  ===================  ===================
+
+The floating bitline still wins by 2 nA: the parked bitline costs every
+stored 1 its full N6 term, which is more than the floating driver's larger
+tristate leaks. The strike figures of section 3 were not rerun for the
+parked choice on this periphery.
