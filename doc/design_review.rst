@@ -9,11 +9,14 @@ Design review of Illum
 -------------------------------
 
 The plan was reviewed before design by working concrete cases through it at
-the worst corner, by hand and without simulation. The table gives each
+the worst corner, from the plan's figures and without simulation. The table gives each
 finding, its failing case, its severity, the fix taken, the run that covers
-it and where it stands. The figures are from the clean-clone CI run of
-commit 778c54b on the schematic netlist, except the rail peak at fast_hot,
-which is from the write bench at that corner.
+it and where it stands. Unless a status names another run, its figures are
+from the spec run of commit d55cac2 that the faults check makes on an
+unpatched copy (``signoff run signoff/illum.toml --only faults``, on this
+machine, not in CI), with the extracted slice in column 15 and the other
+blocks from their schematics. Section 2 adds the findings of the review of
+the first cut's results.
 
 .. list-table::
    :header-rows: 1
@@ -34,7 +37,7 @@ which is from the write bench at that corner.
        steps. A node that never recovers prints the window length. No
        restoring device is added, because the cell is fixed.
      - strike bench, 16 cases from two preconditions
-     - open: 6 of 32 cases flip Q at typical, fast_hot and slow_hot, 7 at slow_cold and sf_cold, and struck floating nodes never recover within 5 us (strike_upsets.rst)
+     - open: 9 of 32 cases flip Q at every corner, and struck floating nodes never recover within 5 us; three attempts are recorded (Strikes that flip the 13T cell, sections 4 and 5)
    * - DR-2
      - A strike right after a write misses the in-service levels (A of a
        stored 0 at its leakage balance, B of a stored 1 drained by column
@@ -52,7 +55,7 @@ which is from the write bench at that corner.
        lengths of N1, N2, N6 and N7 from the threshold sweep. The bootstrap
        fallback is not built yet.
      - threshold sweep (``make vth``), write bench at slow_cold and sf_cold
-     - met at the row's corners with the write-wordline bootstrap (3.61 ns at slow_cold, 3.86 ns at slow_hot); sf_cold still fails to write 1, and the boosted rail reaches 1.79 V at fast_hot (write_of_one.rst)
+     - met: the write of 1 takes 5.70 ns at slow_cold, 4.37 ns at slow_hot and 3.63 ns at sf_cold, with the rail at most 1.56 V at every corner (write bench); function_corners has 0 errors at every corner
    * - DR-4
      - With 225 cells as capacitors, a supply current divided by 256
        under-reads leakage by about six times, and a drawn slice would leave
@@ -61,7 +64,7 @@ which is from the write bench at that corner.
      - Leakage per bit is the worse stored value of one transistor cell plus
        the periphery over 256. Column 15 keeps 16 transistor cells.
      - leakage and keeper benches at fast_hot
-     - open: 13.76 nA per bit at fast_hot, of which the stored 0 is 11.66 nA (cell_leakage.rst); keeper bench met with 15 transistor cells
+     - met: 9.29 nA per bit at fast_hot in the pattern of one 1 among fifteen 0s, on a full transistor column (DR-13); keeper bench met with 15 transistor cells
    * - DR-5
      - Six minimum off devices in a stored 0 and about 200 periphery gates
        exceed the leakage budget at fast, 1.32 V, 125 C.
@@ -80,7 +83,7 @@ which is from the write bench at that corner.
        and to the next column's WBL).
      - macro bench (each read of column 15 meets a write of the opposite
        value in its column), keeper bench
-     - met: the macro bench has 0 errors at typical, fast_hot, slow_cold and slow_hot, and the dip on RBL15 is 63 mV at fast_hot (keeper bench)
+     - met: the macro bench has 0 errors at every corner, and the write bitline of column 14 now falls while the precharge still holds RBL15 (keeper bench, 0 edges and 631 mV above the trip point at fast_hot)
    * - DR-7
      - The write bitline returns to VDD before the far-end wordline falls,
        so the far cell briefly sees a write of 1 after a write of 0.
@@ -97,23 +100,146 @@ which is from the write bench at that corner.
      - Access is timed on a read of 0 after a read of 1, reads of 1 are
        checked, and keeper edges count from RWL 50%.
      - read bench (reads 1, 0, 0, 1), keeper bench
-     - met: 3.13 ns at slow_cold and 2.90 ns at slow_hot on the schematic, reads of 1 held; keeper bench 0 edges at fast_hot
+     - met: 3.74 ns at slow_cold and 3.61 ns at slow_hot, the worse of three timed reads (DR-11, DR-18); keeper bench 0 edges at fast_hot
    * - DR-9
      - The first plan's CI did not fit 30 minutes.
      - medium
      - One ngspice process a corner for the bisection, writes and reads
        overlapped in the macro bench, faults aimed at short benches.
      - timed ``signoff run`` in a clean clone
-     - the clean-clone CI run of commit 778c54b took 20 minutes and 119 CPU-minutes; one macro run takes 403 s of CPU at typical and 414 s at slow_cold, and one column sample 89 s at slow_cold
+     - the spec run of commit d55cac2 took 33 minutes of wall time and 214 CPU-minutes on 8 cores, inside the 30-minute bar only if a run has the cores alone; the whole CI run is timed in the closing note of this issue
    * - DR-10
      - With CLK driven by the bench, the clock's energy came from the bench
        source.
      - low
      - CLK is buffered inside the macro from VDD.
      - energy bench at typical
-     - met: 1.47 pJ at typical with the clock buffer counted
+     - met: 1.81 pJ at typical with the clock buffer and the bitline restore counted (DR-17)
 
-2 Cases from the second review
+2 Findings from the first cut's results
+---------------------------------------
+
+The first cut was run at four corners and the plan was revised on its
+results. The review of those results gave the findings below. The figures
+are from the same spec run of commit d55cac2 as section 1 unless the status
+names another run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 28 6 26 16 18
+
+   * - Item
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - DR-11
+     - The read row timed only the read of 0. A read of 1 after a read of 0
+       raised DOUT through a 0.3/1.0 um pull-up in 4.53 ns from RWL at
+       slow_cold, against the 3.13 ns that the row printed.
+     - medium
+     - The output pull-up is a 1.5/0.25 um stack of two, and the read bench
+       times a read of 0 after a read of 1, a read of 1 after a read of 0
+       and a read of 0 under a same-column write of 1, each from the later
+       of RWL 50% and the latch opening, and prints the worst.
+     - read bench at slow_cold and slow_hot (read_access), and at sf_cold
+       (read_access_sf_cold)
+     - met: at slow_cold the read of 0 takes 3.70 ns, the read of 1 2.02 ns
+       and the read of 0 under a write 3.74 ns; at slow_hot 3.56, 1.96 and
+       3.61 ns
+   * - DR-12
+     - The bootstrapped rail reached 1.79 V at fast_hot, above the 1.65 V to
+       which the kit characterises its sg13_lv cells.
+     - high
+     - Two MIM capacitors, of which a supply detector joins the larger only
+       below its threshold, so the kick is about 0.6 x VDD at 0.9 V and
+       0.2 x VDD above the threshold. The write bench prints the rail's peak
+       and its level as Q crosses 50%, and the project row rail_peak holds
+       the peak to 1.65 V at every corner.
+     - write bench at every corner (rail_peak); crossings (note on the
+       crossing corners)
+     - met at every corner: peak 1.42 V at typical, 1.47 V at slow_cold and
+       slow_hot, 1.56 V at fast_hot and 1.46 V at sf_cold, at most 1.57 V
+       at the crossings. Open between corners: the rail reaches 1.87 V at
+       slow_cold and 1.15 V (``signoff sim signoff/illum.toml write --corner
+       slow_cold --at vdd=1.15``, commit d55cac2), listed in the pending
+       list as bootstrap_midsupply
+   * - DR-13
+     - With both bitlines held at VDD while idle, a stored 0 leaked through
+       N1, N2, N7 and N8 and the row could not close.
+     - high
+     - The read bitlines float while idle and are precharged in a pulse at
+       the start of each access; the write bitlines float outside the write
+       window. The leakage bench takes a full transistor column with its
+       periphery in five data patterns and prints the worst.
+     - leakage bench at fast_hot (leakage)
+     - met: 9.29 nA per bit in the pattern of one 1 among fifteen 0s; a
+       stored 0 leaks 7.38 to 7.41 nA and a stored 1 6.69 to 10.22 nA, the
+       column's periphery 12.29 nA over 16 and the shared periphery
+       244.5 nA over 256
+   * - DR-14
+     - No sizing removes every strike flip, and no device restores a struck
+       floating node.
+     - high
+     - Three recorded attempts on different levers (the length of P1, an
+       8 um N5, a wider P3 with a longer P4), each with its flips, recovery,
+       leakage and write of 1, and a case-by-case analysis of what remains.
+     - strike bench at every corner (strike_upsets, strike_recovery)
+     - open: 9 of 32 flips and recovery at the 5000 ns window at every
+       corner on the committed cell; the best attempt flips 7 but leaks
+       20.6 nA per bit (Strikes that flip the 13T cell, sections 3 to 5);
+       both rows pending
+   * - DR-15
+     - The unselected write-wordline driver PMOS and the restore device,
+       gated at VDD, clipped the kicked rail, and at sf_cold the write of 1
+       never completed.
+     - high
+     - The write decoder's row gates and the restore gate are level-shifted
+       onto the rail, so they stay off while it is up.
+     - write bench at sf_cold and fast_hot (write.vb_at_q50_v printed);
+       macro bench at every corner (function_corners)
+     - met: the rail holds 1.42 V as Q crosses 50% at sf_cold and the write
+       of 1 takes 3.63 ns; function_corners has 0 errors at every corner
+   * - DR-16
+     - Neither standby choice of WBL closed the leakage row as first
+       revised: the keeper held the idle read bitline at VDD and the
+       precharge device's off-current recharged it.
+     - high
+     - The keeper is off while idle (KEEP_N), the precharge device is a
+       stack of two 1.0/0.25 um PMOS, the sense footer is a stacked NMOS on
+       SEN, and the write driver's pull-up is a stack of two 2.0/0.25 um
+       PMOS. Both standby choices of WBL were built and measured (Standby
+       level of the write bitlines).
+     - leakage bench at fast_hot, with every block's current
+     - met with a floating WBL at 9.29 nA per bit; a WBL parked low on the
+       same periphery gives 11.30 nA per bit in the all-1 pattern (scratch
+       copy of commit d55cac2 with the parked driver, leakage bench at
+       fast_hot)
+   * - DR-17
+     - With the precharge at the start of the next access, an energy window
+       of one read would miss the restore of the bitlines that it
+       discharged.
+     - medium
+     - The energy bench reads the same word in two consecutive cycles and
+       integrates the supply over the second, edge to edge.
+     - energy bench at typical (read_energy)
+     - met: 1.81 pJ
+   * - DR-18
+     - A write of 1 couples into a read of 0 in the same column if the
+       precharge ends before the write bitline moves.
+     - medium
+     - The precharge pulse ends on a half-scale replica of the write path
+       from the write window to a write bitline, and the read wordline and
+       the output latch wait for it (ACK).
+     - read bench at slow_cold, slow_hot and sf_cold (the timed read of 0
+       under a same-column write of 1)
+     - met: the replica bitline follows WBL15 by 0.22 ns and the pulse ends
+       1.15 ns later at slow_cold (Access timing after the precharge pulse);
+       the read of 0 under a write takes 3.74 ns at slow_cold and 2.91 ns at
+       sf_cold
+
+3 Cases from the second review
 ------------------------------
 
 A second reading of the plan found the cases below. Each is listed with what
@@ -156,4 +282,4 @@ was done and where it stands.
        loads of the twelve undrawn cells and the neighbouring-column
        coupling of all sixteen, and every read-access row uses the full
        column.
-     - not built yet (the slice), listed as pending
+     - built: column 15 holds the extracted slice of rows 0 to 3 and twelve transistor cells with their estimated wire and coupling, and the neighbouring-column coupling stays for all sixteen; every read row runs on it
