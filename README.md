@@ -10,9 +10,11 @@ reads single-ended through N8 onto a precharged read bitline. One write port
 and one read port act in the same cycle at different addresses, from 0.9 to
 1.32 V and from -40 to 125 C.
 
-The macro is hand-written SPICE. Its first cut is complete as transistors and
-writes and reads at typical, fast_hot, slow_cold and slow_hot. Several of the
-specification's rows are not met yet, and section 4 says where each stands.
+The macro is hand-written SPICE. It writes and reads at every corner, and the
+column slice of four cells with its precharge, keeper, sense stage and write
+driver is drawn, passes DRC and LVS, and is simulated extracted in column 15
+of every macro bench. The strike rows and the model and self-test are not
+met or not built yet, and section 4 says where each stands.
 
 ## 1 Block diagram
 
@@ -24,7 +26,7 @@ and is buffered inside the macro from VDD.
              |                                            |
    +---------v---------+                        +---------v---------+
    | read row decoder  |                        | write row decoder |
-   | NAND wordline drv |                        | NAND wordline drv |
+   | NAND wordline drv |                        | shifted drv on VB |
    +---------+---------+                        +---------+---------+
              | RWL[15:0]                                  | WWL[15:0]
              v                                            v
@@ -35,63 +37,88 @@ and is buffered inside the macro from VDD.
                                           |             ^
                        +------------------v---+   +-----+---------+
    CLK -> clock buffer>| precharge + keeper   |   | write driver  |<-- DIN[c], WE
-                       | sense stage + latch  |   | (inv. chain)  |
+                       | sense stage + latch  |   | (tristate)    |
                        +----------+-----------+   +---------------+
                                   v
                                DOUT[c]
 ```
 
-While CLK is low, every read bitline is precharged and every wordline is
-low. While CLK is high, the read wordline of RA and the write wordline of WA
-are asserted, and in a write cycle the write wordline is bootstrapped about
-0.5 V above VDD at 0.9 V, so that a 1 can be passed onto B. The precharge is released after the write bitlines have moved,
-and each write bitline returns to VDD only after a dummy write wordline has
-fallen below 10% of VDD. The output latch is open while CLK and RE are both
-high, so DOUT holds the last read through cycles without a read.
+While the macro is idle no bitline is held. The read bitlines float, and a
+precharge pulse at the start of each high phase restores them. The pulse
+ends on a half-scale replica of the write path from the write window to a
+write bitline, so the read wordline and the output latch open only after
+any write bitline of the cycle has moved. The write driver drives its
+bitline only inside the write window and leaves it floating outside. In a
+write cycle the write wordline rail (VB) is kicked above VDD by two MIM
+capacitors, of which a supply detector joins the larger only at low supply,
+so the rail stays under 1.65 V at every corner. The write window closes only
+after a dummy write wordline has fallen below 10% of VDD. The output latch
+is open while ACK and RE are both high, so DOUT holds the last read through
+cycles without a read.
 
 ## 2 Results
 
-The figures below are from the schematic netlist with estimated junction
-and wire loads; nothing is extracted yet. "CI" is the whole
-`signoff run signoff/illum.toml` that `.ci/run` made in a clean clone of
-commit 778c54b (20 minutes, 119 CPU-minutes). "Sim" is
-`signoff sim signoff/illum.toml write --corner CORNER` of commit efd394d,
-for corners that no row of the write bench runs at; the circuit is the same.
-The first table holds the specification's rows, with the corner at which
-each figure is worst.
+Column 15 of the macro holds the drawn slice as extracted by the sign-off
+(rows 0 to 3, the precharge and keeper, the sense stage and the write
+driver); every other block is simulated from its schematic with estimated
+junction and wire loads. "Ext." marks a figure from a bench that holds the
+extracted slice, "Sch." one from schematics alone. The runs are these:
 
-| Row | Limit | Figure | Corner | Run | Status |
-|---|---|---|---|---|---|
-| Function, typical | 0 bits | 0 of 94 checks | typical | CI | met |
-| Function, every corner | 0 bits | 6 (0 at the other four) | sf_cold | CI | pending |
-| Read access, RWL to DOUT | at most 8 ns | 3.13 ns (2.90 at slow_hot) | slow_cold | CI | met |
-| Write, WWL to Q within 10% | at most 8 ns | 3.86 ns (3.61 at slow_cold) | slow_hot | CI | met |
-| Strike upsets, 50 fC | 0 flips | 7 of 32 (6 at the other three) | slow_cold, sf_cold | CI | pending |
-| Strike recovery | at most 20 ns | never (5000 ns window) | every corner | CI | pending |
-| Mismatch, 30 samples each | 0 bits | 0 in all 60 samples | slow_cold, slow_hot | CI | met |
-| Keeper, DOUT changes | 0 edges | 0 | fast_hot | CI | met |
-| Keeper, RBL above trip | at least 100 mV | 635 mV | fast_hot | CI | met |
-| Leakage per bit | at most 10 nA | 13.76 nA | fast_hot | CI | pending |
-| Read energy, 16 bits | at most 2 pJ | 1.47 pJ | typical | CI | met |
-| Critical charge ratio (stretch) | at least 2 | 3.56 | fast_hot | CI | met |
-| Function at 0.8 V (stretch) | 0 bits | 23 | slow_cold | CI | missed |
-| Model agreement | at most 15% | not built | | | pending |
-| Self-test rows (8) | | not built | | | pending |
+| Run | What was run |
+|---|---|
+| A | the spec run that `signoff run signoff/illum.toml --only faults` makes on an unpatched copy of commit d55cac2, on this machine (33 minutes, 214 CPU-minutes) |
+| K | `signoff sim signoff/illum.toml keeper --corner fast_hot` at commit 77ad953, the keeper bench as CI runs it now |
+| S | `signoff run signoff/slice.toml` at commit e8cb970, SIGNOFF PASS |
+| M | `signoff sim signoff/illum.toml write --corner CORNER --at vdd=V` at commit d55cac2 |
+| X | `signoff sim signoff/illum.toml read --corner slow_cold,slow_hot --schematic` on a scratch copy of commit 77ad953 whose decks name the slice's nets hierarchically, as its schematic does (the committed decks name them as extraction flattens them); the slice's schematic carries no wire load over its four rows, which its extraction holds |
+
+The first table holds the specification's rows and the project's own, with
+the corner at which each figure is worst.
+
+| Row | Limit | Figure | Corner | Run | Netlist | Status |
+|---|---|---|---|---|---|---|
+| Function, typical | 0 bits | 0 of 94 checks | typical | A | Ext. | met |
+| Function, every corner | 0 bits | 0 at every corner | all five | A | Ext. | met |
+| Read access, worst of three reads | at most 8 ns | 3.74 ns (3.61 at slow_hot) | slow_cold | A | Ext. | met |
+| Write, WWL to Q within 10% | at most 8 ns | 5.70 ns (4.37 at slow_hot) | slow_cold | A | Ext. | met |
+| Strike upsets, 50 fC | 0 flips | 9 of 32 | every corner | A | Sch. | pending |
+| Strike recovery | at most 20 ns | never (5000 ns window) | every corner | A | Sch. | pending |
+| Mismatch, 30 samples each | 0 bits | 0 in all 60 samples | slow_cold, slow_hot | A | Ext. | met |
+| Keeper, DOUT changes | 0 edges | 0 | fast_hot | K | Ext. | met |
+| Keeper, RBL above trip | at least 100 mV | 631 mV | fast_hot | K | Ext. | met |
+| Leakage per bit | at most 10 nA | 9.29 nA (one 1 among fifteen 0s) | fast_hot | A | Sch. | met |
+| Read energy, 16 bits | at most 2 pJ | 1.81 pJ | typical | A | Ext. | met |
+| Critical charge ratio (stretch) | at least 2 | 4.64 | fast_hot | A | Sch. | met |
+| Function at 0.8 V (stretch) | 0 bits | 47 | slow_cold | A | Ext. | missed |
+| Held DOUT after RE low (project) | 0 bits | 0 | every corner | A | Ext. | met |
+| Rail peak (project) | at most 1.65 V | 1.563 V | fast_hot | A | Ext. | met |
+| Read access at sf_cold (project) | at most 8 ns | 2.91 ns | sf_cold | A | Ext. | met |
+| Slice read access (slice configuration) | at most 8 ns | 3.40 ns (3.31 at slow_hot) | slow_cold | S | Ext. | met |
+| Model agreement | at most 15% | not built | | | | pending |
+| Self-test rows (8) | | not built | | | | pending |
 
 The second table gives figures that no row judges.
 
-| Figure | Value | Corner | Run |
-|---|---|---|---|
-| Decode, CLK to far-end RWL | 1.33 ns | slow_cold | CI |
-| Write of 0, WWL to Q | 0.90 ns | slow_cold | CI |
-| Peak B in a write of 1 | 0.81 V (0.58 V at sf_cold, no write) | slow_cold | CI, Sim |
-| Bootstrapped rail peak | 1.79 V | fast_hot | Sim |
-| RBL dip from a write of 0 in its column | 63 mV | fast_hot | CI |
-| Sense trip point | 0.623 V | fast_hot | CI |
-| Leakage, stored 0 and stored 1 | 11.66 nA, 8.29 nA | fast_hot | CI |
-| Leakage, periphery over 256 bits | 2.10 nA | fast_hot | CI |
-| Critical charge at Q, 13T and 6T | 43.7 fC, 7.37 fC | typical | CI |
-| Held DOUT bits lost after RE low | 0 of 32 | every corner | CI |
+| Figure | Value | Corner | Run | Netlist |
+|---|---|---|---|---|
+| Read of 0, read of 1, read of 0 under a same-column write | 3.70, 2.02, 3.74 ns | slow_cold | A | Ext. |
+| The same three reads | 3.56, 1.96, 3.61 ns | slow_hot | A | Ext. |
+| The same three reads, slice from its schematic | 3.33, 1.78, 3.37 ns (3.25, 1.77, 3.31 at slow_hot) | slow_cold | X | Sch. |
+| Slice alone, read of 0 and read of 1 | 3.40, 2.29 ns (3.31, 2.14 at slow_hot) | slow_cold | S | Ext. |
+| Decode, CLK to far-end RWL | 6.44 ns | slow_cold | A | Ext. |
+| Precharge released after CLK | 4.23 ns | slow_cold | A, rerun with nodes saved | Ext. |
+| Write of 0, WWL to Q | 1.06 ns | slow_cold | A | Ext. |
+| Write of 1 at sf_cold | 3.63 ns | sf_cold | A | Ext. |
+| Rail as Q crosses 50% | 1.42 V | sf_cold | A | Ext. |
+| Rail peak between corners | 1.87 V at 1.15 V | slow_cold | M | Ext. |
+| Leakage, stored 0 and stored 1 cells | 7.38 to 7.41 nA, 6.69 to 10.22 nA | fast_hot | A | Sch. |
+| Leakage, column periphery and shared periphery | 12.29 nA over 16, 244.5 nA over 256 | fast_hot | A | Sch. |
+| Sense trip point | 0.651 V | fast_hot | K | Sch. |
+| Critical charge at Q, 13T and 6T | 40.3 fC, 7.37 fC | typical | A | Sch. |
+| Slice area | 295.19 um2 (cell pitch 7.76 x 3.60 um) | | S | drawn |
+
+The crossings of process against supply and temperature are run outside CI
+(`make crossings`), and doc/notes/crossings.rst tables each run.
 
 ## 3 Use
 
@@ -103,10 +130,13 @@ on each configuration in `signoff/`.
 The project needs these tools on the machine: `signoff` (the sign-off
 command, which runs the benches at their corners and judges each figure
 against the specification), ngspice with the SG13G2 models under
-`$PDK_ROOT`, GNU make and Python 3 with pytest. Only a run whose last line is
+`$PDK_ROOT`, GNU make, patch, and Python 3 with pytest and gdstk. Only a run whose last line is
 `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed
 is listed in `signoff/pending`.
 
+`make layout` draws the column slice into build/gds/illum_slice.gds with
+gdstk, and `make signoff` builds it first. `make crossings` runs the read,
+write and keeper benches at the crossing corners of crossings/crossings.toml.
 `make vth` runs the threshold and off-current sweep at slow_cold and fast_hot
 (doc/notes/threshold_sweep.rst), and `make plots` redraws its plot in
 doc/plots/, which needs matplotlib.
@@ -124,10 +154,12 @@ The table lists where each part of the design is kept.
 
 | Path | Content |
 |---|---|
-| cells/ | one SPICE subcircuit a block: bitcell, reference 6T cell, row decoder, clock buffer, wordline bootstrap, write driver, precharge and keeper, sense stage |
+| cells/ | one SPICE subcircuit a block: bitcell, reference 6T cell, read and write row decoders, clock buffer, wordline bootstrap, write driver, precharge and keeper, sense stage, and the column slice |
 | netlists/ | the column and the critical row-and-column macro, written by netlists/generate.py |
 | benches/ | ngspice decks, several written by the generators beside them |
 | illum/ | the critical-charge bisection (Python) |
-| tests/ | pytest tests, and the planted fault under tests/faults/ |
-| signoff/ | the locked limits, the configuration and the pending list |
+| layout/ | the gdstk script that draws the column slice |
+| crossings/ | the configuration of the crossing corners, run outside CI |
+| tests/ | pytest tests, and the planted faults under tests/faults/ |
+| signoff/ | the locked limits, the main and slice configurations and the pending list |
 | doc/ | the review table, the design notes and the plots with their generators |
