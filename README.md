@@ -70,7 +70,7 @@ extracted slice, "Sch." one from schematics alone. The runs are these:
 | K | `signoff sim signoff/illum.toml keeper --corner fast_hot` at commit 77ad953, the keeper bench as CI runs it now |
 | S | `signoff run signoff/slice.toml` at commit e8cb970, SIGNOFF PASS |
 | M | `signoff sim signoff/illum.toml write --corner CORNER --at vdd=V` at commit d55cac2 |
-| X | `signoff sim signoff/illum.toml read --corner slow_cold,slow_hot --schematic` on a scratch copy of commit 77ad953 whose decks name the slice's nets hierarchically, as its schematic does (the committed decks name them as extraction flattens them); the slice's schematic carries no wire load over its four rows, which its extraction holds |
+| X | `signoff sim signoff/illum.toml read --corner slow_cold,slow_hot --schematic` on a scratch copy of commit e8cb970 whose decks name the slice's nets hierarchically, as its schematic does (the committed decks name them as extraction flattens them); the slice's schematic carries no wire load over its four rows, which its extraction holds |
 
 The first table holds the specification's rows and the project's own, with
 the corner at which each figure is worst.
