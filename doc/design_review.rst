@@ -107,7 +107,7 @@ the first cut's results.
      - One ngspice process a corner for the bisection, writes and reads
        overlapped in the macro bench, faults aimed at short benches.
      - timed ``signoff run`` in a clean clone
-     - the spec run of commit d55cac2 took 33 minutes of wall time and 214 CPU-minutes on 8 cores, inside the 30-minute bar only if a run has the cores alone; the whole CI run is timed in the closing note of this issue
+     - open: the clean-clone CI run of commit 762542f took 34 minutes of wall time and 224 CPU-minutes on 8 cores; the 0.8 V macro run of the stretch row starts last, at 1544 s, and runs alone for most of its 486 s, and a mismatch sample of the column bench costs about 15 s a simulated cycle (listed in the pending list as ci_time)
    * - DR-10
      - With CLK driven by the bench, the clock's energy came from the bench
        source.
