@@ -14,7 +14,7 @@ once at each crossing of crossings/crossings.toml: the read bench for the
 read path, the write bench for the write path and the bootstrap, and the
 keeper bench for the idle read bitline. These runs are outside CI. Each run
 is ``signoff sim crossings/crossings.toml BENCH --corner CORNER -j 1`` at
-commit d55cac2, with the extracted slice in column 15 and the other blocks
+commit d55cac2 (the keeper bench also at commit 77ad953, section 4), with the extracted slice in column 15 and the other blocks
 from their schematics.
 
 ===========================  =======  =======  ======  ==========
@@ -106,9 +106,10 @@ column:
   (about 1 pA a node), and the replica's DC sweep runs 0.1 V past VDD,
   because the kept RBL can end a few mV above it.
 
-The table gives the mended bench at each crossing, and at fast_hot, the
-row's corner, on the same commit (``signoff sim signoff/illum.toml keeper
---corner fast_hot``), where the margin moved from 632.0 mV to 631.3 mV. The
+The table gives the mended bench of commit 77ad953, whose circuits are
+those of commit d55cac2, at each crossing and at fast_hot, the row's corner
+(``signoff sim signoff/illum.toml keeper --corner fast_hot``), where the
+margin moved from 632.0 mV to 631.3 mV. The
 write bitline falls before the precharge releases at every crossing, so its
 coupling lands on a driven RBL15.
 
