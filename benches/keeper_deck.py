@@ -17,7 +17,7 @@ CRITICAL_COLUMN = 15
 
 INPUTS_NS    = 1.0
 RISE_NS      = 8.0
-HIGH_NS      = 18.0   # the 10 ns window from RWL15, which rises up to 6.5 ns after CLK
+HIGH_NS      = 18.0   # the 10 ns window from RWL15, which rises up to 7 ns after CLK
 TAIL_NS      = 4.0
 WINDOW_NS    = 10.0
 EDGE_PS      = 100.0
