@@ -9,8 +9,8 @@ Every deck drives the macro netlist through the sources of stimulus.py.
 
 from pathlib import Path
 
-from stimulus import (BITS, FAR, FALL, RISE, RULE, WORDS, MACRO_INCLUDES, cell_ic, clock_pwl,
-                      cycle_pwl, deck_header, macro_cell, macro_instance, source,
+from stimulus import (BITS, FAR, FALL, RISE, RULE, SLICE_ROWS, WORDS, MACRO_INCLUDES, cell_ic,
+                      clock_pwl, cycle_pwl, deck_header, macro_cell, macro_instance, source,
                       SENSE_OUTPUT)
 
 RAMP_START_NS = 40.0
@@ -178,7 +178,8 @@ def macro():
 def access(name, number, wordline, edge):
     """Access of cycle `number`: from the later of the wordline and the latch
     opening crossing 50% to DOUT15 crossing 50% on `edge`. A read that never
-    completes is given the whole cycle, which fails the row."""
+    completes is given the whole cycle, which fails the row. The delay from
+    CLK to DOUT15 is printed beside it for the datasheet."""
     return [f"let t_open = {at(number, 0)}",
             "let t_wl = t_open + period",
             "let t_lat = t_open + period",
@@ -194,7 +195,11 @@ def access(name, number, wordline, edge):
             f"if {name} > period * 1e9",
             f"  let {name} = period * 1e9",
             "end",
-            f"echo \"{name}_ns = $&{name}\""]
+            f"echo \"{name}_ns = $&{name}\"",
+            "let t_clk = t_open",
+            "meas tran t_clk when v(clk)=$&half td=$&t_open rise=1",
+            f"let clk_{name} = (t_dout - t_clk) * 1e9",
+            f"echo \"clk_{name}_ns = $&clk_{name}\""]
 
 
 def read():
@@ -341,8 +346,11 @@ def energy():
                  ["* VDD energy from the rising edge of the second read to the next rising",
                   "* edge, so the bitline restore and the clock buffer are counted."])
     out += body(sequence, ramp=False)
-    out += [RULE, "* Stored data", RULE]
-    out += [state_ic(word, FAR, 1) for word in range(WORDS - 1)]
+    out += [RULE, "* Stored data", RULE,
+            "* The drawn rows start from power-up. The read never selects them, and",
+            "* their extracted nets keep their names only while the slice's layout",
+            "* matches its schematic."]
+    out += [state_ic(word, FAR, 1) for word in range(SLICE_ROWS, WORDS - 1)]
     out += [state_ic(FAR, bit, 0) for bit in range(BITS)]
     out.append("")
     out += control_start(["vsup#branch", "v(dout0)", "v(dout15)", "v(ref)"], "50p")
