@@ -14,7 +14,7 @@ KEEPER   := benches/keeper.sp
 LEAKAGE  := benches/leakage.sp
 SLICE    := benches/slice_read.sp
 
-.PHONY: all sim test pytest signoff vth plots layout crossings clean
+.PHONY: all sim test pytest signoff vth plots datasheet-plots layout crossings clean
 
 all: $(NETLISTS) $(DECKS) $(STRIKE) $(KEEPER) $(LEAKAGE) $(SLICE)
 
@@ -67,6 +67,13 @@ vth:
 
 plots: vth
 	$(PYTHON) doc/plots/threshold_sweep.py
+
+# Each generator reruns its own benches, one simulation at a time.
+datasheet-plots: all layout
+	$(PYTHON) doc/plots/read_slow_cold.py
+	$(PYTHON) doc/plots/write_sf_cold.py
+	$(PYTHON) doc/plots/strike.py
+	$(PYTHON) doc/plots/leakage_corners.py
 
 # ---------------------------------------------------------------------------
 # Column slice layout (needs gdstk)
