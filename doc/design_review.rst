@@ -267,7 +267,12 @@ was done and where it stands.
      - The controller must launch the macro's inputs from falling-edge
        registers with the hold time as a minimum output delay, and the model
        must flag an input change inside the hold window.
-     - not built yet (the model and the controller), listed as pending
+     - built: the controller launches every macro input from falling-edge
+       registers, the flow holds the macro's 2.4 ns hold time as a minimum
+       output delay (hold slack 0.124 ns at the fast library, 0 route
+       violations), and the bist bench counts 0 inputs changed inside the
+       model's window (``signoff sim signoff/illum.toml bist`` and
+       ``bist_flow``, commit 8b99052 with the controller of de31192)
    * - 3
      - A cycle with RE low reopens the output latch on precharged bitlines,
        so DOUT changes to all ones after a read of 0.

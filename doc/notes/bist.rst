@@ -19,16 +19,16 @@ in one cycle and no address is read and written together.
 The elements are run in the order of the table, over words 0 to 15 or 15
 to 0.
 
-=======  =========  ==========  ====================
-Element  Order      Operations  Cycles a background
-=======  =========  ==========  ====================
-0        ascending  w0          16
-1        ascending  r0, w1      32
-2        ascending  r1, w0      32
-3        descending r0, w1      32
-4        descending r1, w0      32
-5        ascending  r0          16
-=======  =========  ==========  ====================
+=======  ==========  ==========  ====================
+Element  Order       Operations  Cycles a background
+=======  ==========  ==========  ====================
+0        ascending   w0          16
+1        ascending   r0, w1      32
+2        ascending   r1, w0      32
+3        descending  r0, w1      32
+4        descending  r1, w0      32
+5        ascending   r0          16
+=======  ==========  ==========  ====================
 
 A full test is 320 operations (160 reads and 160 writes), and in the
 testbench done rises 324 cycles after start. The controller has the ports below.

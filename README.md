@@ -13,8 +13,11 @@ and one read port act in the same cycle at different addresses, from 0.9 to
 The macro is hand-written SPICE. It writes and reads at every corner, and the
 column slice of four cells with its precharge, keeper, sense stage and write
 driver is drawn, passes DRC and LVS, and is simulated extracted in column 15
-of every macro bench. The strike rows and the model and self-test are not
-met or not built yet, and section 4 says where each stands.
+of every macro bench. A real-number SystemVerilog model of the macro and a
+march C- self-test controller go with it. The strike rows are not met, and
+section 4 says where each open item stands. The datasheet
+(doc/datasheet.rst) gives the timing, the electrical figures at every
+corner, the upset tolerance case by case, the model and the self-test.
 
 ## 1 Block diagram
 
@@ -70,6 +73,8 @@ extracted slice, "Sch." one from schematics alone. The runs are these:
 | K | `signoff sim signoff/illum.toml keeper --corner fast_hot` at commit 77ad953, the keeper bench as CI runs it now |
 | S | `signoff run signoff/slice.toml` at commit e8cb970, SIGNOFF PASS |
 | M | `signoff sim signoff/illum.toml write --corner CORNER --at vdd=V` at commit d55cac2 |
+| M | `signoff sim signoff/illum.toml model --corner typical` with the model and its bench as committed in 1833d74, on commit 7112a70 |
+| B | `signoff sim signoff/illum.toml bist` and `bist_flow` with the controller and its flow as committed in de31192, on commit 8b99052 |
 | X | `signoff sim signoff/illum.toml read --corner slow_cold,slow_hot --schematic` on a scratch copy of commit e8cb970 whose decks name the slice's nets hierarchically, as its schematic does (the committed decks name them as extraction flattens them); the slice's schematic carries no wire load over its four rows, which its extraction holds |
 
 The first table holds the specification's rows and the project's own, with
@@ -94,8 +99,16 @@ the corner at which each figure is worst.
 | Rail peak (project) | at most 1.65 V | 1.563 V | fast_hot | A | Ext. | met |
 | Read access at sf_cold (project) | at most 8 ns | 2.91 ns | sf_cold | A | Ext. | met |
 | Slice read access (slice configuration) | at most 8 ns | 3.40 ns (3.31 at slow_hot) | slow_cold | S | Ext. | met |
-| Model agreement | at most 15% | not built | | | | pending |
-| Self-test rows (8) | | not built | | | | pending |
+| Model agreement | at most 15% | 9.22% (read of 0) | typical | M | model against Ext. | met |
+| Self-test, failed checks | 0 | 0 | typical | B | model | met |
+| Self-test, stuck-at cells flagged | at least 1 | 1 (4 of 4 cases) | typical | B | model | met |
+| Self-test, coupling faults flagged | at least 1 | 1 (4 of 4 cases) | typical | B | model | met |
+| Self-test, unknown outputs after reset | 0 bits | 0 | typical | B | RTL | met |
+| Self-test, inputs inside the hold window (project) | 0 | 0 | typical | B | model | met |
+| Self-test flow, route violations | 0 | 0 | slow, fast libraries | B | routed | met |
+| Self-test flow, setup slack | at least 0 | 1.035 ns | slow library | B | routed | met |
+| Self-test flow, hold slack | at least 0 | 0.124 ns | fast library | B | routed | met |
+| Self-test flow, derate | at least 5% | 5% | both | B | routed | met |
 
 The second table gives figures that no row judges.
 
@@ -130,8 +143,10 @@ on each configuration in `signoff/`.
 The project needs these tools on the machine: `signoff` (the sign-off
 command, which runs the benches at their corners and judges each figure
 against the specification), ngspice with the SG13G2 models under
-`$PDK_ROOT`, GNU make, patch, and Python 3 with pytest and gdstk. Only a run whose last line is
-`SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed
+`$PDK_ROOT`, Icarus Verilog 13 for the model and the self-test benches,
+OpenROAD-flow-scripts under `$FLOW_HOME` with Yosys and OpenROAD for the
+controller's flow, GNU make, patch, and Python 3 with pytest, numpy and
+gdstk. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed
 is listed in `signoff/pending`.
 
 `make layout` draws the column slice into build/gds/illum_slice.gds with
@@ -139,7 +154,8 @@ gdstk, and `make signoff` builds it first. `make crossings` runs the read,
 write and keeper benches at the crossing corners of crossings/crossings.toml.
 `make vth` runs the threshold and off-current sweep at slow_cold and fast_hot
 (doc/notes/threshold_sweep.rst), and `make plots` redraws its plot in
-doc/plots/, which needs matplotlib.
+doc/plots/, which needs matplotlib. `make datasheet-plots` reruns the
+benches behind the datasheet's plots and redraws them.
 
 ## 4 Open items
 
@@ -156,10 +172,13 @@ The table lists where each part of the design is kept.
 |---|---|
 | cells/ | one SPICE subcircuit a block: bitcell, reference 6T cell, read and write row decoders, clock buffer, wordline bootstrap, write driver, precharge and keeper, sense stage, and the column slice |
 | netlists/ | the column and the critical row-and-column macro, written by netlists/generate.py |
-| benches/ | ngspice decks, several written by the generators beside them |
-| illum/ | the critical-charge bisection (Python) |
+| benches/ | ngspice decks, several written by the generators beside them, and the self-test benches (SystemVerilog) |
+| illum/ | the critical-charge bisection, the model's characterisation bench, and the self-test bench and flow script (Python) |
+| model/ | the real-number SystemVerilog model of the macro |
+| rtl/ | the march C- self-test controller (SystemVerilog) |
+| flow/ | the controller's configuration and constraints for the stock OpenROAD flow |
 | layout/ | the gdstk script that draws the column slice |
 | crossings/ | the configuration of the crossing corners, run outside CI |
 | tests/ | pytest tests, and the planted faults under tests/faults/ |
 | signoff/ | the locked limits, the main and slice configurations and the pending list |
-| doc/ | the review table, the design notes and the plots with their generators |
+| doc/ | the datasheet, the review table, the design notes and the plots with their generators |
