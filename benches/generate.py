@@ -393,7 +393,12 @@ def column():
     out += [RULE, "* Stored data", RULE]
     out += [state_ic(word, FAR, 0) for word in range(WORDS)]
     out += [state_ic(FAR, bit, 0) for bit in range(BITS - 1)]
-    out.append("")
+    out += ["",
+            "* The mismatch samples run at ngspice's default relative tolerance, which",
+            "* halves their time. On two samples at slow_cold it moved the sense",
+            "* margin from 428-430 mV to 417-422 mV, and every check still passed.",
+            ".options reltol=1e-3",
+            ""]
     out += control_start(["v(dout15)", f"v({far}q)", f"v({so})", "v(ref)"], "200p")
     out += ["let errors = 0", "let checks = 0"]
     out += level_checks([(1, f"{far}q", 1, "write 1"), (2, f"{far}q", 1, "hold 1"),

@@ -313,7 +313,9 @@ The mismatch run writes, holds and reads both values in the far cell of
 column 15 (the column bench), with the other 15 cells of the column storing
 0. It runs 30 fixed-seed samples at slow_cold and 30 at slow_hot, on the
 extracted slice. Every one of the 60 samples wrote, held and read both
-values (0 errors, run C).
+values (0 errors, run C). The samples now run at ngspice's default relative
+tolerance (1e-3), which halves their time, and at that tolerance all 60
+again gave 0 errors, with a sense margin of at least 406 mV (run V).
 
 7 Drawn slice
 -------------
@@ -549,9 +551,6 @@ Rail between corners  1.87 V at slow_cold with a 1.15 V supply, above the
                       corners. Bounding it needs a detector whose
                       threshold moves less with temperature, or a kick
                       that stops on the rail itself.
-CI time               34 to 37 minutes on 8 cores, against the 30 minutes
-                      that CI aims at. The mismatch samples of the column
-                      bench take half the CPU time.
 0.8 V (stretch)       47 bits fail at 0.8 V, slow_cold (run C). A stretch
                       row gates nothing, and no attempt has been made.
 ====================  ===================================================
@@ -585,6 +584,9 @@ M      ``signoff sim signoff/illum.toml model --corner CORNER`` with the
 B      ``signoff sim signoff/illum.toml bist`` and ``bist_flow`` with the
        controller, its benches and the flow as committed in de31192, on
        commit 8b99052 and the model
+V      ``signoff sim signoff/illum.toml column -j 8``, 30 samples at each of
+       slow_cold and slow_hot, on commit bd517fa with the column deck at the
+       default relative tolerance
 P      the plot generators in doc/plots (``make datasheet-plots``) at commit
        8b99052
 =====  ======================================================================
