@@ -10,8 +10,7 @@ Every deck drives the macro netlist through the sources of stimulus.py.
 from pathlib import Path
 
 from stimulus import (BITS, FAR, FALL, RISE, RULE, SLICE_ROWS, WORDS, MACRO_INCLUDES, cell_ic,
-                      clock_pwl, cycle_pwl, deck_header, macro_cell, macro_instance, source,
-                      SENSE_OUTPUT)
+                      deck_header, macro_cell, macro_instance, pin_sources, SENSE_OUTPUT)
 
 RAMP_START_NS = 40.0
 START_NS = 10.0
@@ -60,14 +59,7 @@ def body(sequence, ramp):
     out += ["vref  ref 0 {vdd}", "rref  ref 0 1meg", ""]
 
     out += [RULE, "* Clock and inputs through their source resistance", RULE]
-    out += source("clk", clock_pwl(count))
-    out += source("re", cycle_pwl([c["re"] for c in sequence]))
-    out += source("we", cycle_pwl([c["we"] for c in sequence]))
-    for bit in range(4):
-        out += source(f"ra{bit}", cycle_pwl([(c["ra"] >> bit) & 1 for c in sequence]))
-        out += source(f"wa{bit}", cycle_pwl([(c["wa"] >> bit) & 1 for c in sequence]))
-    for bit in range(BITS):
-        out += source(f"din{bit}", cycle_pwl([c["din"][bit] for c in sequence]))
+    out += pin_sources(sequence)
     out.append("")
     out += macro_instance()
     return out

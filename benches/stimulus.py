@@ -137,14 +137,27 @@ def clock_pwl(count):
 # Macro
 # ---------------------------------------------------------------------------
 
-def macro_instance():
+def pin_sources(sequence):
+    """Clock and pins over cycles of {re, ra, we, wa, din}, din a list of bits."""
+    out = source("clk", clock_pwl(len(sequence)))
+    out += source("re", cycle_pwl([c["re"] for c in sequence]))
+    out += source("we", cycle_pwl([c["we"] for c in sequence]))
+    for bit in range(4):
+        out += source(f"ra{bit}", cycle_pwl([(c["ra"] >> bit) & 1 for c in sequence]))
+        out += source(f"wa{bit}", cycle_pwl([(c["wa"] >> bit) & 1 for c in sequence]))
+    for bit in range(BITS):
+        out += source(f"din{bit}", cycle_pwl([c["din"][bit] for c in sequence]))
+    return out
+
+
+def macro_instance(subckt="illum_rf16x16"):
     """The macro on the deck's nets, with DOUT loads."""
     ra = " ".join(f"ra{b}" for b in range(4))
     wa = " ".join(f"wa{b}" for b in range(4))
     din = " ".join(f"din{b}" for b in range(BITS))
     dout = " ".join(f"dout{b}" for b in range(BITS))
     out = [RULE, "* Macro and its output loads", RULE,
-           f"xmacro clk {ra} re {wa} we", f"+ {din}", f"+ {dout}", "+ vdd 0 illum_rf16x16"]
+           f"xmacro clk {ra} re {wa} we", f"+ {din}", f"+ {dout}", f"+ vdd 0 {subckt}"]
     out += [f"cdout{bit} dout{bit} 0 {DOUT_LOAD_FF}f" for bit in range(BITS)]
     out.append("")
     return out

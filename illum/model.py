@@ -14,7 +14,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
 
 from stimulus import (BITS, DOUT_LOAD_FF, FAR, RULE, WORDS, cell_ic,  # noqa: E402
-                      clock_pwl, cycle_pwl, macro_cell, source)
+                      cycle_pwl, macro_cell, macro_instance, pin_sources, source)
 
 MODEL_SV = ROOT / "model" / "illum_rf16x16.sv"
 COLUMN_NETLIST = ROOT / "netlists" / "illum_column.spice"
@@ -219,31 +219,9 @@ def report(name, expression=None):
     return lines + [f'echo "{TAG} {name} $&{name}"']
 
 
-def cycle_sources(sequence):
-    """Clock and pins of a macro over cycles of {re, ra, we, wa, din}."""
-    out = source("clk", clock_pwl(len(sequence)))
-    out += source("re", cycle_pwl([c["re"] for c in sequence]))
-    out += source("we", cycle_pwl([c["we"] for c in sequence]))
-    for bit in range(4):
-        out += source(f"ra{bit}", cycle_pwl([(c["ra"] >> bit) & 1 for c in sequence]))
-        out += source(f"wa{bit}", cycle_pwl([(c["wa"] >> bit) & 1 for c in sequence]))
-    for bit in range(BITS):
-        out += source(f"din{bit}", cycle_pwl([(c["din"] >> bit) & 1 for c in sequence]))
-    return out
-
-
 def cycle(re=0, ra=0, we=0, wa=0, din=0):
-    return {"re": re, "ra": ra, "we": we, "wa": wa, "din": din}
-
-
-def macro_lines(subckt):
-    ra = " ".join(f"ra{b}" for b in range(4))
-    wa = " ".join(f"wa{b}" for b in range(4))
-    out = [f"xmacro clk {ra} re {wa} we",
-           "+ " + " ".join(f"din{b}" for b in range(BITS)),
-           "+ " + " ".join(f"dout{b}" for b in range(BITS)),
-           f"+ vdd 0 {subckt}"]
-    return out + [f"cdout{b} dout{b} 0 {DOUT_LOAD_FF}f" for b in range(BITS)]
+    return {"re": re, "ra": ra, "we": we, "wa": wa,
+            "din": [(din >> bit) & 1 for bit in range(BITS)]}
 
 
 def period_ns(vdd):
@@ -318,8 +296,8 @@ def periphery_deck(header, netlist, subckt_text, vdd):
     out += includes(header, netlist, COLUMN_NETLIST)
     out += [subckt_text, ""]
     out += timing_lines(len(PERIPHERY_CYCLES), vdd)
-    out += cycle_sources(PERIPHERY_CYCLES)
-    out += [""] + macro_lines("model_periphery") + [""]
+    out += pin_sources(PERIPHERY_CYCLES)
+    out += [""] + macro_instance("model_periphery")
     out += ["* Word 15 holds 0, so a read of it discharges all 16 read bitlines"]
     out += [cell_ic(macro_cell(FAR, bit), 0) for bit in range(BITS)]
     out += [""]
@@ -632,8 +610,8 @@ def access_deck(header, netlist, vdd):
     out = banner("access.sp", "Read access of column 15")
     out += includes(header, netlist, COLUMN_NETLIST, MACRO_NETLIST)
     out += timing_lines(len(ACCESS_CYCLES), vdd)
-    out += cycle_sources(ACCESS_CYCLES)
-    out += [""] + macro_lines("illum_rf16x16") + [""]
+    out += pin_sources(ACCESS_CYCLES)
+    out += [""] + macro_instance()
     out += [cell_ic(macro_cell(word, FAR), stored[word]) for word in range(WORDS)]
     out += [cell_ic(macro_cell(FAR, bit), 0) for bit in range(BITS - 1)]
     out += [""]
