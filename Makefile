@@ -6,17 +6,18 @@ PYTHON  ?= python3
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-NETLISTS := netlists/illum_column.spice netlists/illum_rf16x16.spice
+NETLISTS := netlists/illum_column.spice netlists/illum_rf16x16.spice netlists/illum_write_row.spice
 DECKS    := benches/macro.sp benches/read.sp benches/write.sp benches/energy.sp \
             benches/column.sp
 STRIKE   := benches/strike.sp
 KEEPER   := benches/keeper.sp
 LEAKAGE  := benches/leakage.sp
 SLICE    := benches/slice_read.sp
+RAMP     := benches/ramp.sp
 
 .PHONY: all sim test pytest signoff vth plots datasheet-plots layout crossings clean
 
-all: $(NETLISTS) $(DECKS) $(STRIKE) $(KEEPER) $(LEAKAGE) $(SLICE)
+all: $(NETLISTS) $(DECKS) $(STRIKE) $(KEEPER) $(LEAKAGE) $(SLICE) $(RAMP)
 
 # ---------------------------------------------------------------------------
 # Generated netlists and decks
@@ -38,6 +39,9 @@ $(LEAKAGE): benches/leakage_deck.py benches/stimulus.py
 
 $(SLICE): benches/slice_read_deck.py benches/stimulus.py
 	$(PYTHON) benches/slice_read_deck.py
+
+$(RAMP): benches/ramp_deck.py benches/stimulus.py
+	$(PYTHON) benches/ramp_deck.py
 
 # ---------------------------------------------------------------------------
 # Macro at typical, with what was written and read

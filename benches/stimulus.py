@@ -101,6 +101,27 @@ def step_pwl(level, at_ns):
 # ---------------------------------------------------------------------------
 # Cycles
 # ---------------------------------------------------------------------------
+# Clock period by supply
+PERIOD_STEPS = ((1.0, 20.0),)
+PERIOD_TOP_NS = 10.0
+
+
+def period_ns(supply):
+    """Clock period in ns at `supply` volts."""
+    for below, period in PERIOD_STEPS:
+        if supply < below:
+            return period
+    return PERIOD_TOP_NS
+
+
+def period_expression(supply="vdd"):
+    """The same table as a SPICE expression of the parameter `supply`."""
+    text = f"{PERIOD_TOP_NS:g}n"
+    for below, period in reversed(PERIOD_STEPS):
+        text = f"({supply} < {below:g} ? {period:g}n : {text})"
+    return "{" + text + "}"
+
+
 # Cycle n starts at start + n * period, where the inputs change, and its
 # clock is high from RISE to FALL of the period.
 RISE = 0.25
