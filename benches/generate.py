@@ -10,7 +10,8 @@ Every deck drives the macro netlist through the sources of stimulus.py.
 from pathlib import Path
 
 from stimulus import (BITS, FAR, FALL, RISE, RULE, SLICE_ROWS, WORDS, MACRO_INCLUDES, cell_ic,
-                      deck_header, macro_cell, macro_instance, pin_sources, SENSE_OUTPUT)
+                      deck_header, macro_cell, macro_instance, period_expression, pin_sources,
+                      SENSE_OUTPUT)
 
 RAMP_START_NS = 40.0
 START_NS = 10.0
@@ -47,8 +48,8 @@ def header(name, title, note):
 def body(sequence, ramp):
     count = len(sequence)
     start = RAMP_START_NS if ramp else START_NS
-    out = ["* The cycle is 20 ns below 1 V and 10 ns above, with a half-cycle high.",
-           ".param period={vdd < 1.0 ? 20n : 10n}",
+    out = ["* The clock period steps with the supply, with a half-cycle high phase.",
+           f".param period={period_expression()}",
            f".param start={start}n",
            f".param stop={{start+{count + 1}*period}}", ""]
     out += [RULE, "* Supply", RULE]
@@ -57,6 +58,8 @@ def body(sequence, ramp):
     else:
         out.append("vsup  vdd 0 {vdd}")
     out += ["vref  ref 0 {vdd}", "rref  ref 0 1meg", ""]
+    out += ["* Bench constant, read back by the control section",
+            "vperiod per 0 {period}", "rperiod per 0 1meg", ""]
 
     out += [RULE, "* Clock and inputs through their source resistance", RULE]
     out += pin_sources(sequence)
@@ -75,11 +78,11 @@ def control_start(saves, step, ramp=False):
     return [RULE, "* Run and checks", RULE,
             f".tran {step} {{stop}}{initial}",
             ".control",
-            "save " + " ".join(saves),
+            "save " + " ".join(saves + ["v(per)"]),
             "run",
             "let supply = v(ref)[0]",
             f"let start = {start}n",
-            "let period = 10n + 10n * (supply lt 1.0)",
+            "let period = v(per)[0]",
             "let high = 0.9 * supply",
             "let low = 0.1 * supply"]
 

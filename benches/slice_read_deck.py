@@ -6,7 +6,8 @@
 
 from pathlib import Path
 
-from stimulus import DOUT_LOAD_FF, EDGE_PS, RULE, cell_ic, deck_header, source
+from stimulus import (DOUT_LOAD_FF, EDGE_PS, RULE, cell_ic, deck_header, period_expression,
+                      source)
 
 SLICE_ROWS = 4
 ROWS       = 16
@@ -83,8 +84,8 @@ def deck():
     out = deck_header("slice_read", "Read access of the drawn column slice", "slice_read_deck.py",
                       notes, ["cells/illum_cell13t.spice"])
 
-    out += ["* The cycle is 20 ns below 1 V and 10 ns above.",
-            ".param period={vdd < 1.0 ? 20n : 10n}",
+    out += ["* The clock period steps with the supply.",
+            f".param period={period_expression()}",
             ".param start=2n",
             f".param stop={{start+{CYCLES}*period}}",
             ""]
@@ -93,6 +94,10 @@ def deck():
             "vsup  vdd 0 {vdd}",
             "vref  ref 0 {vdd}",
             "rref  ref 0 1meg",
+            "",
+            "* Bench constant, read back by the control section",
+            "vperiod per 0 {period}",
+            "rperiod per 0 1meg",
             ""]
 
     out += [rule, "* Inputs through their source resistance", rule]
@@ -140,11 +145,11 @@ def deck():
     out += [rule, "* Run and figures", rule,
             ".tran 20p {stop}",
             ".control",
-            "save v(dout) v(rbl) v(wbl) v(rwl3) v(wwl3) v(lat) v(pre_n) v(ref)",
+            "save v(dout) v(rbl) v(wbl) v(rwl3) v(wwl3) v(lat) v(pre_n) v(ref) v(per)",
             "run",
             "let supply = v(ref)[0]",
             "let start = 2n",
-            "let period = 10n + 10n * (supply lt 1.0)",
+            "let period = v(per)[0]",
             "let half = 0.5 * supply",
             ""]
     out += access_measure("read1", READ_ONE, "rise", True)

@@ -101,9 +101,14 @@ def step_pwl(level, at_ns):
 # ---------------------------------------------------------------------------
 # Cycles
 # ---------------------------------------------------------------------------
-# Clock period by supply
-PERIOD_STEPS = ((1.0, 20.0),)
-PERIOD_TOP_NS = 10.0
+# Clock period by supply, the datasheet's cycle table. Each entry holds from
+# the previous supply up to, not including, its own. The top step is longer
+# again because the write of 1 on today's rail completes late from 1.25 V
+# at the cold corners, and the read bench reads that word back.
+PERIOD_STEPS = ((1.05, 20.0),
+                (1.15, 14.0),
+                (1.25, 10.0))
+PERIOD_TOP_NS = 14.0
 
 
 def period_ns(supply):

@@ -14,7 +14,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
 
 from stimulus import (BITS, DOUT_LOAD_FF, FAR, RULE, WORDS, cell_ic,  # noqa: E402
-                      cycle_pwl, macro_cell, macro_instance, pin_sources, source)
+                      cycle_pwl, macro_cell, macro_instance, period_ns, pin_sources, source)
 
 MODEL_SV = ROOT / "model" / "illum_rf16x16.sv"
 COLUMN_NETLIST = ROOT / "netlists" / "illum_column.spice"
@@ -224,12 +224,8 @@ def cycle(re=0, ra=0, we=0, wa=0, din=0):
             "din": [(din >> bit) & 1 for bit in range(BITS)]}
 
 
-def period_ns(vdd):
-    return 20.0 if vdd < 1.0 else 10.0
-
-
 def timing_lines(count, vdd, start_ns=START_NS):
-    return ["* 20 ns cycles below 1 V and 10 ns above, clock high from 25% to 75%",
+    return ["* Clock period of the supply, clock high from 25% to 75%",
             f".param period={period_ns(vdd):g}n",
             f".param start={start_ns:g}n",
             "",

@@ -33,7 +33,7 @@ BENCH = "plot_read"
 CORNER = "slow_cold"
 MAY_FAIL = ("t_wl", "t_lat", "t_dout", "decode")
 VECTORS = ("v(clk)", "v(xmacro.rwl15)", "v(xmacro.rwl12)", "v(xmacro.rbl15)",
-           "v(xmacro.lat)", "v(dout15)", "v(ref)")
+           "v(xmacro.lat)", "v(dout15)", "v(ref)", "v(per)")
 
 # Cycle, read wordline, DOUT edge and the figure the bench prints for it
 READS = (
@@ -66,7 +66,7 @@ def main():
     supply = wave["v(ref)"][0]
     half = 0.5 * supply
     start = deck_param(source, "start")
-    period = 20e-9 if supply < 1.0 else 10e-9
+    period = wave["v(per)"][0]
 
     figure_, axes = plt.subplots(1, 2, figsize=(8.89, 5), sharey=True)
     for axis, (cycle, wordline, label, rising, printed, title) in zip(axes, READS):

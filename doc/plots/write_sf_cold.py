@@ -32,7 +32,7 @@ CORNER = "sf_cold"
 MAY_FAIL = ("rise_t", "fall_t", "qb_fall", "t_q50")
 CELL = "xmacro.xcolumn15.xcell15"
 VECTORS = ("v(xmacro.wwl15)", "v(xmacro.vb)", "v(xmacro.wbl15)", f"v({CELL}.a)", f"v({CELL}.b)",
-           f"v({CELL}.qb1)", f"v({CELL}.qb2)", f"v({CELL}.q)", "v(ref)")
+           f"v({CELL}.qb1)", f"v({CELL}.qb2)", f"v({CELL}.q)", "v(ref)", "v(per)")
 WRITE_CYCLE = 1
 AGREEMENT_NS = 0.02
 
@@ -53,7 +53,7 @@ def main():
     match = re.search(r"^\.param start=(\S+?)n\s*$", source, re.M)
     if not match:
         raise PlotError("benches/write.sp sets no start")
-    period = 20e-9 if supply < 1.0 else 10e-9
+    period = wave["v(per)"][0]
     t_first = float(match.group(1)) * 1e-9 + WRITE_CYCLE * period
 
     # Write time as the bench measures it
