@@ -194,7 +194,13 @@ def access(name, number, wordline, edge):
             "let t_clk = t_open",
             "meas tran t_clk when v(clk)=$&half td=$&t_open rise=1",
             f"let clk_{name} = (t_dout - t_clk) * 1e9",
-            f"echo \"clk_{name}_ns = $&clk_{name}\""]
+            f"echo \"clk_{name}_ns = $&clk_{name}\"",
+            "let t_fall = t_open + period",
+            "meas tran t_fall when v(clk)=$&half td=$&t_open fall=1",
+            "let t_close = t_fall + period",
+            "meas tran t_close when v(xmacro.lat)=$&half td=$&t_fall fall=1",
+            "let latch_close = (t_close - t_fall) * 1e9",
+            f"let phase_{name} = clk_{name} - latch_close"]
 
 
 def read():
@@ -210,14 +216,17 @@ def read():
     out = header("read", "Read access of column 15",
                  ["* Access is the worst of a read of 0 after a read of 1, a read of 1",
                   "* after a read of 0, and a read of 0 while a 1 is written into another",
-                  "* row of the same column."])
+                  "* row of the same column. The least high phase is printed for the",
+                  "* datasheet's cycle table."])
     out += body(sequence, ramp=False)
     out += [RULE, "* Stored data", RULE]
     out += [state_ic(word, FAR, stored[word]) for word in range(WORDS)]
     out += [state_ic(FAR, bit, 0) for bit in range(BITS - 1)]
     out.append("")
+    written = macro_cell(11, FAR)
     out += control_start(["v(dout15)", "v(xmacro.rwl15)", "v(xmacro.rwl12)", "v(xmacro.rwl13)",
-                          "v(xmacro.lat)", "v(clk)", "v(ref)"], "50p")
+                          "v(xmacro.lat)", "v(clk)", "v(xmacro.wwl11)", f"v({written}q)",
+                          "v(ref)"], "50p")
     out += ["let errors = 0", "let checks = 0"]
     out += level_checks([(1, "dout15", 1, "read word 14"), (2, "dout15", 0, "read word 15"),
                          (3, "dout15", 1, "read word 12"), (4, "dout15", 0, "read word 13"),
@@ -242,6 +251,31 @@ def read():
             " targ v(xmacro.rwl15) val=$&half td=$&t_open rise=1",
             "let decode_ns = decode * 1e9",
             "echo \"decode_ns = $&decode_ns\"",
+            # Each DOUT edge must pass before the latch closes, which it does
+            # a fixed delay after the falling edge (close_ns).
+            "let phase_ns = phase_read0",
+            "if phase_read1 > phase_ns",
+            "  let phase_ns = phase_read1",
+            "end",
+            "if phase_read0_write > phase_ns",
+            "  let phase_ns = phase_read0_write",
+            "end",
+            "echo \"close_ns = $&latch_close\"",
+            "echo \"phase_ns = $&phase_ns\"",
+            # The write of 1 into word 11, read back in the next cycle, must
+            # pass Q 50% before its wordline falls. A write that never gets
+            # there is given two periods.
+            f"let t_open = {at(4, 0)}",
+            "let t_clk = t_open",
+            "meas tran t_clk when v(clk)=$&half td=$&t_open rise=1",
+            "let t_fall = t_open + period",
+            "meas tran t_fall when v(clk)=$&half td=$&t_open fall=1",
+            "let t_q = t_open + 2 * period",
+            f"meas tran t_q when v({written}q)=$&half td=$&t_open rise=1",
+            "let t_off = t_fall",
+            "meas tran t_off when v(xmacro.wwl11)=$&half td=$&t_fall fall=1",
+            "let write_phase_ns = ((t_q - t_clk) - (t_off - t_fall)) * 1e9",
+            "echo \"write_phase_ns = $&write_phase_ns\"",
             "echo \"read_errors = $&errors\"",
             "echo \"access_ns = $&access_ns\""]
     finish(out, HERE / "read.sp")

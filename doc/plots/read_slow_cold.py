@@ -31,7 +31,7 @@ from waveforms import (ROOT, SCRATCH, PlotError, crossing, deck_copy, fail, figu
 NAME = "read_slow_cold"
 BENCH = "plot_read"
 CORNER = "slow_cold"
-MAY_FAIL = ("t_wl", "t_lat", "t_dout", "decode")
+MAY_FAIL = ("t_wl", "t_lat", "t_dout", "decode", "t_fall", "t_close", "t_q", "t_off")
 VECTORS = ("v(clk)", "v(xmacro.rwl15)", "v(xmacro.rwl12)", "v(xmacro.rbl15)",
            "v(xmacro.lat)", "v(dout15)", "v(ref)", "v(per)")
 
