@@ -118,11 +118,50 @@ holds the last read through cycles without one. A read and a write of one
 address in one cycle write the new data correctly, but DOUT is undefined in
 that cycle. The self-test controller never issues one.
 
+The read wordline and the output latch close a fixed delay after the
+falling edge, so the high phase must let DOUT pass before the latch closes.
+The cycle is stated by supply in the table below, with the clock high for
+half of it. Each step holds from its lower supply up to the lower supply of
+the next.
+
+==============  ==========  ==========
+Supply (V)      Cycle (ns)  High (ns)
+==============  ==========  ==========
+0.90 to 1.05    20          10
+1.05 to 1.15    14          7
+1.15 to 1.25    10          5
+1.25 to 1.32    14          7
+==============  ==========  ==========
+
+The next table gives the least high phase and the least cycle at each
+supply, the worst of slow_cold, slow_hot and sf_cold, over the reads of the
+read bench and its write of 1 that is read back. Every stated high phase is
+at least 1.2 times the least one of its step. The top step is set by the
+write of 1 on the present rail, and the read path alone would allow 10 ns
+there. The figures and the cases where the write of 1 does not complete are
+recorded in the design note on the read cycle over the supply range.
+
+======  ==========  ==========
+Supply  Least high  Least
+(V)     phase (ns)  cycle (ns)
+======  ==========  ==========
+0.90    7.70        15.4
+0.95    6.41        12.8
+1.00    6.62        13.2
+1.05    5.03        10.1
+1.10    4.52        9.0
+1.15    4.11        8.2
+1.20    3.77        7.5
+1.25    4.45        8.9
+1.30    5.60        11.2
+1.32    4.37        8.7
+======  ==========  ==========
+
 3.2 Timing
 ~~~~~~~~~~
 
-The benches run a 20 ns cycle below 1 V and a 10 ns cycle above, with a
-half-cycle high phase, and load each DOUT with 30 fF. The table gives the
+The benches run the stated cycle of their supply and load each DOUT with
+30 fF. The table gives the
 timing at each corner. Read access runs from the far read wordline crossing
 50% to DOUT crossing 50%, and for a read of 1 from the later of the
 wordline and the latch opening. Clock to DOUT runs from CLK crossing 50%.
