@@ -308,19 +308,21 @@ def write():
     out += ["let half = 0.5 * supply",
             f"let t_first = {at(1, 0)}",
             f"let t_second = {at(2, 0)}",
-            # A write that never settles is given the rest of its cycle.
+            # A write that has not settled by the end of its cycle is given
+            # the whole cycle, which is longer than the write row allows at
+            # every supply.
             "let window = 0.75 * period",
-            "let rise_t = window",
-            "let fall_t = window",
+            "let rise_t = period",
+            "let fall_t = period",
             f"meas tran rise_t trig v(xmacro.wwl15) val=$&half td=$&t_first rise=1"
             f" targ v({far}q) val=$&high td=$&t_first rise=1",
             f"meas tran fall_t trig v(xmacro.wwl15) val=$&half td=$&t_first rise=1"
             f" targ v({near}q) val=$&low td=$&t_first fall=1",
             "if rise_t > window",
-            "  let rise_t = window",
+            "  let rise_t = period",
             "end",
             "if fall_t > window",
-            "  let fall_t = window",
+            "  let fall_t = period",
             "end",
             "let write1_ns = rise_t * 1e9",
             "let write0_ns = fall_t * 1e9",
