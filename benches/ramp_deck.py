@@ -78,7 +78,7 @@ def deck():
            f"cdout dout 0 {DOUT_LOAD_FF}f",
            "",
            RULE, "* Run and checks", RULE,
-           ".tran 200p {stop}",
+           ".tran 200p {stop} 0 25p",
            ".control",
            f"save v(vdd) v({RAIL}) v({WORDLINE}) v({FAR_CELL}q) v(per) v(begin) v(count)",
            "run",

@@ -2,9 +2,16 @@
 * illum_wwl_boost.spice    Write-wordline bootstrap of the driver rail
 * ---------------------------------------------------------------------------
 * VB feeds the 16 write-wordline drivers. It sits at VDD while the clock is
-* low and is kicked through C1 alone above the detector threshold (about
-* 1.0 V at typical), or through C1 and C2 below it, so that it stays near
-* 1.4 to 1.6 V from 0.9 to 1.32 V instead of following a fixed share of VDD.
+* low. In a write cycle one kick capacitor lifts it through a series
+* resistor, so the rail rises at a limited slope, and a detector on VB
+* stops the kick once the rail passes its stop level. The kick is large
+* enough for the write of 1 at 0.9 V, where the rail never reaches the stop
+* level; from about 1.0 V up the stop ends it. The stop level comes from an
+* NMOS diode whose current density sits near its zero-temperature point,
+* so it is about 1.5 V at slow from -40 to 125 C and lower where the NMOS
+* is faster, where the write also needs less. The stop is latched for the
+* rest of the cycle and cleared when the kick ends, and the detector draws
+* current only between the start of a kick and its stop.
 * Junctions are as = ad = W x 0.3 um and ps = pd = 2 x (W + 0.3 um).
 
 .subckt illum_wwl_boost CK DWL WE VB VDD VSS
@@ -38,44 +45,7 @@ XP3  D3    KN    VDD   VDD sg13_lv_pmos w=0.60u l=0.13u as=0.180p ad=0.180p ps=1
 XN3A D3    KN    N3S   VSS sg13_lv_nmos w=0.60u l=0.13u as=0.180p ad=0.180p ps=1.8u pd=1.8u
 XN3B N3S   KN    VSS   VSS sg13_lv_nmos w=0.60u l=0.13u as=0.180p ad=0.180p ps=1.8u pd=1.8u
 
-* ---------------------------------------------------------------------------
-* Supply detector
-* ---------------------------------------------------------------------------
-* Enabled from CK in a write cycle only, so it draws nothing in standby and
-* has settled about 0.2 ns before KN at typical. The CK device is doubled
-* in the enable stack to cut its off-current.
-XEPA ENB   CK    VDD   VDD sg13_lv_pmos w=0.30u l=0.13u as=0.090p ad=0.090p ps=1.2u pd=1.2u
-XEPB ENB   WE    VDD   VDD sg13_lv_pmos w=0.30u l=0.13u as=0.090p ad=0.090p ps=1.2u pd=1.2u
-XENA ENB   CK    ENS   VSS sg13_lv_nmos w=0.30u l=0.13u as=0.090p ad=0.090p ps=1.2u pd=1.2u
-XENB ENS   CK    ENT   VSS sg13_lv_nmos w=0.30u l=0.13u as=0.090p ad=0.090p ps=1.2u pd=1.2u
-XENC ENT   WE    VSS   VSS sg13_lv_nmos w=0.30u l=0.13u as=0.090p ad=0.090p ps=1.2u pd=1.2u
-
-* S = VDD less one PMOS diode, loaded by about 74 kOhm of rhigh. The
-* resistor grows at cold, which offsets the rise of both thresholds, so
-* the threshold moves by about 0.2 V from 125 to -40 C rather than 0.4 V
-* with an NMOS load. The header is long for its off-current, and its drop
-* is part of the threshold.
-XSH  H     ENB   VDD   VDD sg13_lv_pmos w=1.00u l=0.50u as=0.300p ad=0.300p ps=2.6u pd=2.6u
-XSD  S     S     H     H   sg13_lv_pmos w=0.75u l=0.13u as=0.225p ad=0.225p ps=2.1u pd=2.1u
-XSR  S     VSS   VSS rhigh w=0.5u l=25u
-
-* The first stage trips near the NMOS threshold, set by its weak PMOS, so
-* the threshold does not scale with VDD.
-XLP  SB    S     VDD   VDD sg13_lv_pmos w=0.15u l=1.00u as=0.045p ad=0.045p ps=0.9u pd=0.9u
-XLN  SB    S     SBS   VSS sg13_lv_nmos w=0.45u l=0.13u as=0.135p ad=0.135p ps=1.5u pd=1.5u
-XLE  SBS   CK    VSS   VSS sg13_lv_nmos w=0.45u l=0.13u as=0.135p ad=0.135p ps=1.5u pd=1.5u
-
-* HI drives the C2 switch, so its PMOS is wider than its leakage suggests.
-XHP  HI    SB    VDD   VDD sg13_lv_pmos w=0.45u l=0.35u as=0.135p ad=0.135p ps=1.5u pd=1.5u
-XHN  HI    SB    VSS   VSS sg13_lv_nmos w=0.30u l=0.13u as=0.090p ad=0.090p ps=1.2u pd=1.2u
-XOP  LO    HI    VDD   VDD sg13_lv_pmos w=0.30u l=0.13u as=0.090p ad=0.090p ps=1.2u pd=1.2u
-XON  LO    HI    LOS   VSS sg13_lv_nmos w=0.30u l=0.13u as=0.090p ad=0.090p ps=1.2u pd=1.2u
-XOE  LOS   CK    VSS   VSS sg13_lv_nmos w=0.30u l=0.13u as=0.090p ad=0.090p ps=1.2u pd=1.2u
-
-* ---------------------------------------------------------------------------
-* Kick driver
-* ---------------------------------------------------------------------------
-* K1B also falls with CK, so both kicks are withdrawn before the write
+* K1B also falls with CK, so the kick is withdrawn before the write
 * wordline is released and the driver PMOS of the released row sees VB
 * near VDD.
 XP7A K1B   KN    VDD   VDD sg13_lv_pmos w=0.60u l=0.13u as=0.180p ad=0.180p ps=1.8u pd=1.8u
@@ -83,27 +53,127 @@ XP7B K1B   CK    VDD   VDD sg13_lv_pmos w=0.60u l=0.13u as=0.180p ad=0.180p ps=1
 XN7A K1B   KN    N7S   VSS sg13_lv_nmos w=0.50u l=0.13u as=0.150p ad=0.150p ps=1.6u pd=1.6u
 XN7B N7S   CK    VSS   VSS sg13_lv_nmos w=0.50u l=0.13u as=0.150p ad=0.150p ps=1.6u pd=1.6u
 
-* Two PMOS in series, both off in standby, drive C1 and C2 together.
-XP4S KS    D3    VDD   VDD sg13_lv_pmos w=6.00u l=0.35u as=1.800p ad=1.800p ps=12.6u pd=12.6u
-XP4  K     K1B   KS    VDD sg13_lv_pmos w=6.00u l=0.25u as=1.800p ad=1.800p ps=12.6u pd=12.6u
-XN4  K     K1B   VSS   VSS sg13_lv_nmos w=1.00u l=0.13u as=0.300p ad=0.300p ps=2.6u pd=2.6u
+* ---------------------------------------------------------------------------
+* Rail detector
+* ---------------------------------------------------------------------------
+* WB is low in the high phase of a write cycle. The divider settles on VB
+* at VDD before the kick starts, so it does not chase the kick from zero.
+XWPA WB    CK    VDD   VDD sg13_lv_pmos w=0.30u l=0.13u as=0.090p ad=0.090p ps=1.2u pd=1.2u
+XWPB WB    WE    VDD   VDD sg13_lv_pmos w=0.30u l=0.13u as=0.090p ad=0.090p ps=1.2u pd=1.2u
+XWNA WB    CK    WNS   VSS sg13_lv_nmos w=0.60u l=0.13u as=0.180p ad=0.180p ps=1.8u pd=1.8u
+XWNB WNS   WE    VSS   VSS sg13_lv_nmos w=0.60u l=0.13u as=0.180p ad=0.180p ps=1.8u pd=1.8u
 
-* C2 switch. Below the threshold K2 follows K through the transmission
-* gate. Above it HI opens the gate and XN6 holds K2 low, so only C1 kicks.
-* HI must rise before K, which it does by about 0.45 ns at typical. At
-* slow_cold and 1.32 V it rises only as K starts, and K2 reaches 0.1 V
-* before the gate opens. The switch well is tied to K.
-XP6  K2    HI    K     K   sg13_lv_pmos w=2.00u l=0.13u as=0.600p ad=0.600p ps=4.6u pd=4.6u
-XN6T K2    LO    K     VSS sg13_lv_nmos w=0.60u l=0.13u as=0.180p ad=0.180p ps=1.8u pd=1.8u
-XN6  K2    HI    VSS   VSS sg13_lv_nmos w=1.00u l=0.13u as=0.300p ad=0.300p ps=2.6u pd=2.6u
+* EN is high in a write cycle until the stop, or until K is near VDD
+XEP1 EN1   WB    VDD   VDD sg13_lv_pmos w=0.90u l=0.13u as=0.270p ad=0.270p ps=2.4u pd=2.4u
+XEP2 EN2   STOP  EN1   VDD sg13_lv_pmos w=0.90u l=0.13u as=0.270p ad=0.270p ps=2.4u pd=2.4u
+XEP3 EN    KH    EN2   VDD sg13_lv_pmos w=0.90u l=0.13u as=0.270p ad=0.270p ps=2.4u pd=2.4u
+XEN1 EN    WB    VSS   VSS sg13_lv_nmos w=0.30u l=0.13u as=0.090p ad=0.090p ps=1.2u pd=1.2u
+XEN2 EN    STOP  VSS   VSS sg13_lv_nmos w=0.30u l=0.13u as=0.090p ad=0.090p ps=1.2u pd=1.2u
+XEN3 EN    KH    VSS   VSS sg13_lv_nmos w=0.30u l=0.13u as=0.090p ad=0.090p ps=1.2u pd=1.2u
+
+* KL falls once K is within about 15% of VDD. KH then disables the
+* detector, so that it does not drain VB for the rest of a cycle in which
+* the rail stays below the stop level, and the kick runs on to VDD.
+XKP  KL    K     VDD   VDD sg13_lv_pmos w=1.00u l=0.13u as=0.300p ad=0.300p ps=2.6u pd=2.6u
+XKN  KL    K     VSS   VSS sg13_lv_nmos w=0.15u l=6.00u as=0.045p ad=0.045p ps=0.9u pd=0.9u
+XKQ  KH    KL    VDD   VDD sg13_lv_pmos w=0.30u l=0.13u as=0.090p ad=0.090p ps=1.2u pd=1.2u
+XKM  KH    KL    VSS   VSS sg13_lv_nmos w=0.30u l=0.13u as=0.090p ad=0.090p ps=1.2u pd=1.2u
+
+* S1 is VB less an NMOS diode, divided down to SA and S. The tail current
+* is set by S across XDR, so the drops of XDR1A and XDR1B are fixed shares
+* of the comparator threshold. The diode is long, so its current density
+* lies near its zero-temperature point and the levels follow the NMOS from
+* corner to corner as the write does, with little change from -40 to 125 C.
+XDH  DT    WB    VB    VB  sg13_lv_pmos w=0.60u l=0.13u as=0.180p ad=0.180p ps=1.8u pd=1.8u
+XDD  DT    DT    S1    VSS sg13_lv_nmos w=1.00u l=1.00u as=0.300p ad=0.300p ps=2.6u pd=2.6u
+XDRB S1    S     VSS rppd w=0.5u l=36u
+XDR  S     SR    VSS rppd w=0.5u l=78u
+XDE  SR    EN    VSS   VSS sg13_lv_nmos w=0.60u l=0.13u as=0.180p ad=0.180p ps=1.8u pd=1.8u
+XDZ  S     WB    VSS   VSS sg13_lv_nmos w=0.30u l=0.13u as=0.090p ad=0.090p ps=1.2u pd=1.2u
+
+* The supply detector SA is VDD less a wide NMOS diode, in weak inversion,
+* across XAR. It is fed from VDD in the high phase of a write cycle, so it
+* takes nothing from the rail. Its comparator trips near 1.0 V at
+* slow_cold and lower where the NMOS is faster or hotter.
+XAI0 AE    WB    VDD   VDD sg13_lv_pmos w=0.30u l=0.13u as=0.090p ad=0.090p ps=1.2u pd=1.2u
+XAJ0 AE    WB    VSS   VSS sg13_lv_nmos w=0.15u l=0.13u as=0.045p ad=0.045p ps=0.9u pd=0.9u
+XAD  VDD   VDD   SA    VSS sg13_lv_nmos w=2.00u l=1.00u as=0.600p ad=0.600p ps=4.6u pd=4.6u
+XAR  SA    SAR   VSS rhigh w=0.5u l=15u
+XAE  SAR   AE    VSS   VSS sg13_lv_nmos w=0.60u l=0.13u as=0.180p ad=0.180p ps=1.8u pd=1.8u
+
+* Compensate the divider so that a fast rail edge reaches SA and S at once
+XDCB S1    S     cap_cmim w=3.7u l=3.7u
 
 * ---------------------------------------------------------------------------
-* Boost capacitors
+* Comparators
 * ---------------------------------------------------------------------------
-* About 38 fF and 86 fF against about 75 fF on VB (the selected wordline,
-* the 16 drivers and their shifters, and the wire). C1 alone lifts VB by
-* about 0.2 x VDD, and both by about 0.6 x VDD.
-XC1  VB    K     cap_cmim w=5.0u l=5.0u
-XC2  VB    K2    cap_cmim w=7.5u l=7.5u
+* Both trip near the NMOS threshold against a rhigh load, in weak
+* inversion, so their threshold moves little with VDD or the resistor
+* corner. The feedback device makes each snap once its output starts to
+* fall. AO trips about 0.2 V of rail below DO and ends the fast kick.
+XAP  VDD   AO    VSS rhigh w=0.5u l=17u
+XAN  AO    SA    AS    VSS sg13_lv_nmos w=2.00u l=0.25u as=0.600p ad=0.600p ps=4.6u pd=4.6u
+XAS  AS    AE    VSS   VSS sg13_lv_nmos w=2.00u l=0.13u as=0.600p ad=0.600p ps=4.6u pd=4.6u
+XAF  AO    AX    AS    VSS sg13_lv_nmos w=1.00u l=0.13u as=0.300p ad=0.300p ps=2.6u pd=2.6u
+XAI  AX    AO    VDD   VDD sg13_lv_pmos w=0.60u l=0.13u as=0.180p ad=0.180p ps=1.8u pd=1.8u
+XAJ  AX    AO    VSS   VSS sg13_lv_nmos w=0.15u l=0.50u as=0.045p ad=0.045p ps=0.9u pd=0.9u
+
+XDP  VDD   DO    VSS rhigh w=0.5u l=17u
+XDN  DO    S     DS    VSS sg13_lv_nmos w=2.00u l=0.25u as=0.600p ad=0.600p ps=4.6u pd=4.6u
+XDS  DS    EN    VSS   VSS sg13_lv_nmos w=2.00u l=0.13u as=0.600p ad=0.600p ps=4.6u pd=4.6u
+XDF  DO    DX    DS    VSS sg13_lv_nmos w=1.00u l=0.13u as=0.300p ad=0.300p ps=2.6u pd=2.6u
+XSI  DX    DO    VDD   VDD sg13_lv_pmos w=0.60u l=0.13u as=0.180p ad=0.180p ps=1.8u pd=1.8u
+XSJ  DX    DO    VSS   VSS sg13_lv_nmos w=0.15u l=0.50u as=0.045p ad=0.045p ps=0.9u pd=0.9u
+XSL  DY    DX    VDD   VDD sg13_lv_pmos w=0.60u l=0.13u as=0.180p ad=0.180p ps=1.8u pd=1.8u
+XSM  DY    DX    VSS   VSS sg13_lv_nmos w=0.30u l=0.13u as=0.090p ad=0.090p ps=1.2u pd=1.2u
+XSF  DOB   DY    VDD   VDD sg13_lv_pmos w=2.00u l=0.13u as=0.600p ad=0.600p ps=4.6u pd=4.6u
+XSG  DOB   DY    VSS   VSS sg13_lv_nmos w=1.00u l=0.13u as=0.300p ad=0.300p ps=2.6u pd=2.6u
+
+* AX is sampled while the rail still sits at VDD and held from the kick
+* start, so it picks the kick slope from the supply: the fast path below
+* about 1.15 V at slow_cold, the current source alone above it.
+XGT  AX    D3    FL    VSS sg13_lv_nmos w=0.30u l=0.13u as=0.090p ad=0.090p ps=1.2u pd=1.2u
+XGU  AX    KN    FL    VDD sg13_lv_pmos w=0.30u l=0.13u as=0.090p ad=0.090p ps=1.2u pd=1.2u
+XGP1 GN    FL    VDD   VDD sg13_lv_pmos w=0.30u l=0.13u as=0.090p ad=0.090p ps=1.2u pd=1.2u
+XGN1 GN    FL    VSS   VSS sg13_lv_nmos w=0.15u l=0.13u as=0.045p ad=0.045p ps=0.9u pd=0.9u
+XGP  FG    GN    VDD   VDD sg13_lv_pmos w=1.00u l=0.13u as=0.300p ad=0.300p ps=2.6u pd=2.6u
+XGN  FG    GN    VSS   VSS sg13_lv_nmos w=0.50u l=0.13u as=0.150p ad=0.150p ps=1.6u pd=1.6u
+
+* ---------------------------------------------------------------------------
+* Stop latch
+* ---------------------------------------------------------------------------
+* STB is set high by KN between kicks and pulled low by DOB in a kick.
+* XSK holds it low until KN clears it. STOP is its inverse.
+XSP  STB   KN    VDD   VDD sg13_lv_pmos w=0.30u l=0.13u as=0.090p ad=0.090p ps=1.2u pd=1.2u
+XSH  STB   STOP  VDD   VDD sg13_lv_pmos w=0.15u l=0.50u as=0.045p ad=0.045p ps=0.9u pd=0.9u
+XSN  STB   DOB   SNS   VSS sg13_lv_nmos w=0.60u l=0.13u as=0.180p ad=0.180p ps=1.8u pd=1.8u
+XSK  STB   STOP  SNS   VSS sg13_lv_nmos w=0.30u l=0.13u as=0.090p ad=0.090p ps=1.2u pd=1.2u
+XSE  SNS   KN    VSS   VSS sg13_lv_nmos w=0.60u l=0.13u as=0.180p ad=0.180p ps=1.8u pd=1.8u
+XTP  STOP  STB   VDD   VDD sg13_lv_pmos w=0.60u l=0.13u as=0.180p ad=0.180p ps=1.8u pd=1.8u
+XTN  STOP  STB   VSS   VSS sg13_lv_nmos w=0.30u l=0.13u as=0.090p ad=0.090p ps=1.2u pd=1.2u
+
+* ---------------------------------------------------------------------------
+* Kick driver
+* ---------------------------------------------------------------------------
+* XP4S and XP4 are off in standby. Below the first level K rises through
+* XKRF; above it through the current source XPC alone, at about a third of
+* the slope, so the stop comparator's delay adds little to the rail. The
+* stop switches sit next to K, so that no stored charge follows the stop.
+* K floats at the stop and holds the rail.
+XP4S KS    D3    VDD   VDD sg13_lv_pmos w=12.0u l=0.13u as=3.600p ad=3.600p ps=24.6u pd=24.6u
+XP4  KR    K1B   KS    VDD sg13_lv_pmos w=12.0u l=0.13u as=3.600p ad=3.600p ps=24.6u pd=24.6u
+XPF  KJ    FG    KR    VDD sg13_lv_pmos w=8.00u l=0.13u as=2.400p ad=2.400p ps=16.6u pd=16.6u
+XKRS KR    KJ    VSS rppd w=1.0u l=28u
+XP4T KU    DOB   KJ    VDD sg13_lv_pmos w=8.00u l=0.13u as=2.400p ad=2.400p ps=16.6u pd=16.6u
+XP4U K     STOP  KU    VDD sg13_lv_pmos w=8.00u l=0.13u as=2.400p ad=2.400p ps=16.6u pd=16.6u
+XN4  K     K1B   VSS   VSS sg13_lv_nmos w=2.00u l=0.13u as=0.600p ad=0.600p ps=4.6u pd=4.6u
+
+* ---------------------------------------------------------------------------
+* Boost capacitor
+* ---------------------------------------------------------------------------
+* Against about 170 fF on VB (the selected wordline, the 16 drivers and
+* their shifters, the wire and the n-well), a full kick lifts VB by about
+* 0.55 x VDD.
+XC1  VB    K     cap_cmim w=15.5u l=15.5u
 
 .ends illum_wwl_boost
