@@ -63,8 +63,13 @@ XWPB WB    WE    VDD   VDD sg13_lv_pmos w=0.30u l=0.13u as=0.090p ad=0.090p ps=1
 XWNA WB    CK    WNS   VSS sg13_lv_nmos w=0.60u l=0.13u as=0.180p ad=0.180p ps=1.8u pd=1.8u
 XWNB WNS   WE    VSS   VSS sg13_lv_nmos w=0.60u l=0.13u as=0.180p ad=0.180p ps=1.8u pd=1.8u
 
+* The detectors, comparators and stop logic sit on VDDD, which XHD connects
+* only in the high phase of a write cycle, so their leakage in standby is
+* that of XHD. The long channel cuts the PMOS off-current five-fold.
+XHD  VDDD  WB    VDD   VDD sg13_lv_pmos w=2.00u l=0.25u as=0.600p ad=0.600p ps=4.6u pd=4.6u
+
 * EN is high in a write cycle until the stop, or until K is near VDD
-XEP1 EN1   WB    VDD   VDD sg13_lv_pmos w=0.90u l=0.13u as=0.270p ad=0.270p ps=2.4u pd=2.4u
+XEP1 EN1 WB VDDD VDD sg13_lv_pmos w=0.90u l=0.13u as=0.270p ad=0.270p ps=2.4u pd=2.4u
 XEP2 EN2   STOP  EN1   VDD sg13_lv_pmos w=0.90u l=0.13u as=0.270p ad=0.270p ps=2.4u pd=2.4u
 XEP3 EN    KH    EN2   VDD sg13_lv_pmos w=0.90u l=0.13u as=0.270p ad=0.270p ps=2.4u pd=2.4u
 XEN1 EN    WB    VSS   VSS sg13_lv_nmos w=0.30u l=0.13u as=0.090p ad=0.090p ps=1.2u pd=1.2u
@@ -74,9 +79,9 @@ XEN3 EN    KH    VSS   VSS sg13_lv_nmos w=0.30u l=0.13u as=0.090p ad=0.090p ps=1
 * KL falls once K is within about 15% of VDD. KH then disables the
 * detector, so that it does not drain VB for the rest of a cycle in which
 * the rail stays below the stop level, and the kick runs on to VDD.
-XKP  KL    K     VDD   VDD sg13_lv_pmos w=1.00u l=0.13u as=0.300p ad=0.300p ps=2.6u pd=2.6u
+XKP KL K VDDD VDD sg13_lv_pmos w=1.00u l=0.13u as=0.300p ad=0.300p ps=2.6u pd=2.6u
 XKN  KL    K     VSS   VSS sg13_lv_nmos w=0.15u l=6.00u as=0.045p ad=0.045p ps=0.9u pd=0.9u
-XKQ  KH    KL    VDD   VDD sg13_lv_pmos w=0.30u l=0.13u as=0.090p ad=0.090p ps=1.2u pd=1.2u
+XKQ KH KL VDDD VDD sg13_lv_pmos w=0.30u l=0.13u as=0.090p ad=0.090p ps=1.2u pd=1.2u
 XKM  KH    KL    VSS   VSS sg13_lv_nmos w=0.30u l=0.13u as=0.090p ad=0.090p ps=1.2u pd=1.2u
 
 * S1 is VB less an NMOS diode, divided down to SA and S. The tail current
@@ -84,7 +89,7 @@ XKM  KH    KL    VSS   VSS sg13_lv_nmos w=0.30u l=0.13u as=0.090p ad=0.090p ps=1
 * of the comparator threshold. The diode is long, so its current density
 * lies near its zero-temperature point and the levels follow the NMOS from
 * corner to corner as the write does, with little change from -40 to 125 C.
-XDH  DT    WB    VB    VB  sg13_lv_pmos w=0.60u l=0.13u as=0.180p ad=0.180p ps=1.8u pd=1.8u
+XDH  DT    WB    VB    VB  sg13_lv_pmos w=0.60u l=0.25u as=0.180p ad=0.180p ps=1.8u pd=1.8u
 XDD  DT    DT    S1    VSS sg13_lv_nmos w=1.00u l=1.00u as=0.300p ad=0.300p ps=2.6u pd=2.6u
 XDRB S1    S     VSS rppd w=0.5u l=36u
 XDR  S     SR    VSS rppd w=0.5u l=78u
@@ -95,10 +100,10 @@ XDZ  S     WB    VSS   VSS sg13_lv_nmos w=0.30u l=0.13u as=0.090p ad=0.090p ps=1
 * across XAR. It is fed from VDD in the high phase of a write cycle, so it
 * takes nothing from the rail. Its comparator trips near 1.0 V at
 * slow_cold and lower where the NMOS is faster or hotter.
-XAI0 AE    WB    VDD   VDD sg13_lv_pmos w=0.30u l=0.13u as=0.090p ad=0.090p ps=1.2u pd=1.2u
+XAI0 AE    WB    VDD   VDD sg13_lv_pmos w=0.30u l=0.25u as=0.090p ad=0.090p ps=1.2u pd=1.2u
 XAJ0 AE    WB    VSS   VSS sg13_lv_nmos w=0.15u l=0.13u as=0.045p ad=0.045p ps=0.9u pd=0.9u
-XAD  VDD   VDD   SA    VSS sg13_lv_nmos w=2.00u l=1.00u as=0.600p ad=0.600p ps=4.6u pd=4.6u
-XAR  SA    SAR   VSS rhigh w=0.5u l=15u
+XAD  VDDD  VDDD  SA    VSS sg13_lv_nmos w=4.00u l=0.50u as=1.200p ad=1.200p ps=8.6u pd=8.6u
+XAR  SA    SAR   VSS rppd w=0.5u l=78u
 XAE  SAR   AE    VSS   VSS sg13_lv_nmos w=0.60u l=0.13u as=0.180p ad=0.180p ps=1.8u pd=1.8u
 
 * Compensate the divider so that a fast rail edge reaches SA and S at once
@@ -111,22 +116,22 @@ XDCB S1    S     cap_cmim w=3.7u l=3.7u
 * inversion, so their threshold moves little with VDD or the resistor
 * corner. The feedback device makes each snap once its output starts to
 * fall. AO trips about 0.2 V of rail below DO and ends the fast kick.
-XAP  VDD   AO    VSS rhigh w=0.5u l=17u
+XAP VDDD AO VSS rhigh w=0.5u l=17u
 XAN  AO    SA    AS    VSS sg13_lv_nmos w=2.00u l=0.25u as=0.600p ad=0.600p ps=4.6u pd=4.6u
 XAS  AS    AE    VSS   VSS sg13_lv_nmos w=2.00u l=0.13u as=0.600p ad=0.600p ps=4.6u pd=4.6u
 XAF  AO    AX    AS    VSS sg13_lv_nmos w=1.00u l=0.13u as=0.300p ad=0.300p ps=2.6u pd=2.6u
-XAI  AX    AO    VDD   VDD sg13_lv_pmos w=0.60u l=0.13u as=0.180p ad=0.180p ps=1.8u pd=1.8u
+XAI AX AO VDDD VDD sg13_lv_pmos w=0.60u l=0.13u as=0.180p ad=0.180p ps=1.8u pd=1.8u
 XAJ  AX    AO    VSS   VSS sg13_lv_nmos w=0.15u l=0.50u as=0.045p ad=0.045p ps=0.9u pd=0.9u
 
-XDP  VDD   DO    VSS rhigh w=0.5u l=17u
+XDP VDDD DO VSS rhigh w=0.5u l=17u
 XDN  DO    S     DS    VSS sg13_lv_nmos w=2.00u l=0.25u as=0.600p ad=0.600p ps=4.6u pd=4.6u
 XDS  DS    EN    VSS   VSS sg13_lv_nmos w=2.00u l=0.13u as=0.600p ad=0.600p ps=4.6u pd=4.6u
 XDF  DO    DX    DS    VSS sg13_lv_nmos w=1.00u l=0.13u as=0.300p ad=0.300p ps=2.6u pd=2.6u
-XSI  DX    DO    VDD   VDD sg13_lv_pmos w=0.60u l=0.13u as=0.180p ad=0.180p ps=1.8u pd=1.8u
+XSI DX DO VDDD VDD sg13_lv_pmos w=0.60u l=0.13u as=0.180p ad=0.180p ps=1.8u pd=1.8u
 XSJ  DX    DO    VSS   VSS sg13_lv_nmos w=0.15u l=0.50u as=0.045p ad=0.045p ps=0.9u pd=0.9u
-XSL  DY    DX    VDD   VDD sg13_lv_pmos w=0.60u l=0.13u as=0.180p ad=0.180p ps=1.8u pd=1.8u
+XSL DY DX VDDD VDD sg13_lv_pmos w=0.60u l=0.13u as=0.180p ad=0.180p ps=1.8u pd=1.8u
 XSM  DY    DX    VSS   VSS sg13_lv_nmos w=0.30u l=0.13u as=0.090p ad=0.090p ps=1.2u pd=1.2u
-XSF  DOB   DY    VDD   VDD sg13_lv_pmos w=2.00u l=0.13u as=0.600p ad=0.600p ps=4.6u pd=4.6u
+XSF DOB DY VDDD VDD sg13_lv_pmos w=2.00u l=0.13u as=0.600p ad=0.600p ps=4.6u pd=4.6u
 XSG  DOB   DY    VSS   VSS sg13_lv_nmos w=1.00u l=0.13u as=0.300p ad=0.300p ps=2.6u pd=2.6u
 
 * AX is sampled while the rail still sits at VDD and held from the kick
@@ -134,9 +139,9 @@ XSG  DOB   DY    VSS   VSS sg13_lv_nmos w=1.00u l=0.13u as=0.300p ad=0.300p ps=2
 * about 1.15 V at slow_cold, the current source alone above it.
 XGT  AX    D3    FL    VSS sg13_lv_nmos w=0.30u l=0.13u as=0.090p ad=0.090p ps=1.2u pd=1.2u
 XGU  AX    KN    FL    VDD sg13_lv_pmos w=0.30u l=0.13u as=0.090p ad=0.090p ps=1.2u pd=1.2u
-XGP1 GN    FL    VDD   VDD sg13_lv_pmos w=0.30u l=0.13u as=0.090p ad=0.090p ps=1.2u pd=1.2u
+XGP1 GN FL VDDD VDD sg13_lv_pmos w=0.30u l=0.13u as=0.090p ad=0.090p ps=1.2u pd=1.2u
 XGN1 GN    FL    VSS   VSS sg13_lv_nmos w=0.15u l=0.13u as=0.045p ad=0.045p ps=0.9u pd=0.9u
-XGP  FG    GN    VDD   VDD sg13_lv_pmos w=1.00u l=0.13u as=0.300p ad=0.300p ps=2.6u pd=2.6u
+XGP FG GN VDDD VDD sg13_lv_pmos w=1.00u l=0.13u as=0.300p ad=0.300p ps=2.6u pd=2.6u
 XGN  FG    GN    VSS   VSS sg13_lv_nmos w=0.50u l=0.13u as=0.150p ad=0.150p ps=1.6u pd=1.6u
 
 * ---------------------------------------------------------------------------
@@ -144,12 +149,12 @@ XGN  FG    GN    VSS   VSS sg13_lv_nmos w=0.50u l=0.13u as=0.150p ad=0.150p ps=1
 * ---------------------------------------------------------------------------
 * STB is set high by KN between kicks and pulled low by DOB in a kick.
 * XSK holds it low until KN clears it. STOP is its inverse.
-XSP  STB   KN    VDD   VDD sg13_lv_pmos w=0.30u l=0.13u as=0.090p ad=0.090p ps=1.2u pd=1.2u
-XSH  STB   STOP  VDD   VDD sg13_lv_pmos w=0.15u l=0.50u as=0.045p ad=0.045p ps=0.9u pd=0.9u
+XSP STB KN VDDD VDD sg13_lv_pmos w=0.30u l=0.13u as=0.090p ad=0.090p ps=1.2u pd=1.2u
+XSH STB STOP VDDD VDD sg13_lv_pmos w=0.15u l=0.50u as=0.045p ad=0.045p ps=0.9u pd=0.9u
 XSN  STB   DOB   SNS   VSS sg13_lv_nmos w=0.60u l=0.13u as=0.180p ad=0.180p ps=1.8u pd=1.8u
 XSK  STB   STOP  SNS   VSS sg13_lv_nmos w=0.30u l=0.13u as=0.090p ad=0.090p ps=1.2u pd=1.2u
 XSE  SNS   KN    VSS   VSS sg13_lv_nmos w=0.60u l=0.13u as=0.180p ad=0.180p ps=1.8u pd=1.8u
-XTP  STOP  STB   VDD   VDD sg13_lv_pmos w=0.60u l=0.13u as=0.180p ad=0.180p ps=1.8u pd=1.8u
+XTP STOP STB VDDD VDD sg13_lv_pmos w=0.60u l=0.13u as=0.180p ad=0.180p ps=1.8u pd=1.8u
 XTN  STOP  STB   VSS   VSS sg13_lv_nmos w=0.30u l=0.13u as=0.090p ad=0.090p ps=1.2u pd=1.2u
 
 * ---------------------------------------------------------------------------
@@ -160,7 +165,7 @@ XTN  STOP  STB   VSS   VSS sg13_lv_nmos w=0.30u l=0.13u as=0.090p ad=0.090p ps=1
 * the slope, so the stop comparator's delay adds little to the rail. The
 * stop switches sit next to K, so that no stored charge follows the stop.
 * K floats at the stop and holds the rail.
-XP4S KS    D3    VDD   VDD sg13_lv_pmos w=12.0u l=0.13u as=3.600p ad=3.600p ps=24.6u pd=24.6u
+XP4S KS    D3    VDD   VDD sg13_lv_pmos w=12.0u l=0.25u as=3.600p ad=3.600p ps=24.6u pd=24.6u
 XP4  KR    K1B   KS    VDD sg13_lv_pmos w=12.0u l=0.13u as=3.600p ad=3.600p ps=24.6u pd=24.6u
 XPF  KJ    FG    KR    VDD sg13_lv_pmos w=8.00u l=0.13u as=2.400p ad=2.400p ps=16.6u pd=16.6u
 XKRS KR    KJ    VSS rppd w=1.0u l=28u
