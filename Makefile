@@ -14,10 +14,11 @@ KEEPER   := benches/keeper.sp
 LEAKAGE  := benches/leakage.sp
 SLICE    := benches/slice_read.sp
 RAMP     := benches/ramp.sp
+NEED     := benches/need.sp
 
-.PHONY: all sim test pytest signoff vth plots datasheet-plots layout crossings clean
+.PHONY: all sim test pytest signoff vth plots datasheet-plots layout crossings need clean
 
-all: $(NETLISTS) $(DECKS) $(STRIKE) $(KEEPER) $(LEAKAGE) $(SLICE) $(RAMP)
+all: $(NETLISTS) $(DECKS) $(STRIKE) $(KEEPER) $(LEAKAGE) $(SLICE) $(RAMP) $(NEED)
 
 # ---------------------------------------------------------------------------
 # Generated netlists and decks
@@ -42,6 +43,9 @@ $(SLICE): benches/slice_read_deck.py benches/stimulus.py
 
 $(RAMP): benches/ramp_deck.py benches/stimulus.py
 	$(PYTHON) benches/ramp_deck.py
+
+$(NEED): benches/need_deck.py benches/stimulus.py
+	$(PYTHON) benches/need_deck.py
 
 # ---------------------------------------------------------------------------
 # Macro at typical, with what was written and read
@@ -99,6 +103,18 @@ crossings: all layout
 	  $(SIGNOFF) sim crossings/crossings.toml $$bench --corner $(CROSSINGS) -j 1 \
 	    --out build/crossings/$$bench; \
 	done
+
+# ---------------------------------------------------------------------------
+# Lowest held rail that writes a 1, outside CI
+# ---------------------------------------------------------------------------
+# ss_cold_high is slow_cold at another supply, so the supply sweep covers it.
+NEED_CORNERS  := slow_cold,slow_hot,sf_cold,sf_hot,ss_cold_fast_passives,ss_hot_fast_passives
+NEED_SUPPLIES := 0.9,0.95,1.0,1.05,1.1,1.15,1.2,1.25,1.3,1.32
+
+need: all layout
+	$(SIGNOFF) sim crossings/crossings.toml need --corner $(NEED_CORNERS) --at vdd=$(NEED_SUPPLIES) \
+	  -j 2 --out build/need
+	$(PYTHON) benches/need_table.py build/need
 
 clean:
 	rm -rf build
