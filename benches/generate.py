@@ -10,7 +10,8 @@ Every deck drives the macro netlist through the sources of stimulus.py.
 from pathlib import Path
 
 from stimulus import (BITS, FAR, FALL, RISE, RULE, SLICE_ROWS, WORDS, MACRO_INCLUDES, cell_ic,
-                      deck_header, macro_cell, macro_instance, pin_sources, SENSE_OUTPUT)
+                      deck_header, macro_cell, macro_instance, period_expression, pin_sources,
+                      SENSE_OUTPUT)
 
 RAMP_START_NS = 40.0
 START_NS = 10.0
@@ -47,8 +48,8 @@ def header(name, title, note):
 def body(sequence, ramp):
     count = len(sequence)
     start = RAMP_START_NS if ramp else START_NS
-    out = ["* The cycle is 20 ns below 1 V and 10 ns above, with a half-cycle high.",
-           ".param period={vdd < 1.0 ? 20n : 10n}",
+    out = ["* The clock period steps with the supply, with a half-cycle high phase.",
+           f".param period={period_expression()}",
            f".param start={start}n",
            f".param stop={{start+{count + 1}*period}}", ""]
     out += [RULE, "* Supply", RULE]
@@ -57,6 +58,8 @@ def body(sequence, ramp):
     else:
         out.append("vsup  vdd 0 {vdd}")
     out += ["vref  ref 0 {vdd}", "rref  ref 0 1meg", ""]
+    out += ["* Bench constant, read back by the control section",
+            "vperiod per 0 {period}", "rperiod per 0 1meg", ""]
 
     out += [RULE, "* Clock and inputs through their source resistance", RULE]
     out += pin_sources(sequence)
@@ -75,11 +78,11 @@ def control_start(saves, step, ramp=False):
     return [RULE, "* Run and checks", RULE,
             f".tran {step} {{stop}}{initial}",
             ".control",
-            "save " + " ".join(saves),
+            "save " + " ".join(saves + ["v(per)"]),
             "run",
             "let supply = v(ref)[0]",
             f"let start = {start}n",
-            "let period = 10n + 10n * (supply lt 1.0)",
+            "let period = v(per)[0]",
             "let high = 0.9 * supply",
             "let low = 0.1 * supply"]
 
@@ -191,7 +194,13 @@ def access(name, number, wordline, edge):
             "let t_clk = t_open",
             "meas tran t_clk when v(clk)=$&half td=$&t_open rise=1",
             f"let clk_{name} = (t_dout - t_clk) * 1e9",
-            f"echo \"clk_{name}_ns = $&clk_{name}\""]
+            f"echo \"clk_{name}_ns = $&clk_{name}\"",
+            "let t_fall = t_open + period",
+            "meas tran t_fall when v(clk)=$&half td=$&t_open fall=1",
+            "let t_close = t_fall + period",
+            "meas tran t_close when v(xmacro.lat)=$&half td=$&t_fall fall=1",
+            "let latch_close = (t_close - t_fall) * 1e9",
+            f"let phase_{name} = clk_{name} - latch_close"]
 
 
 def read():
@@ -207,14 +216,17 @@ def read():
     out = header("read", "Read access of column 15",
                  ["* Access is the worst of a read of 0 after a read of 1, a read of 1",
                   "* after a read of 0, and a read of 0 while a 1 is written into another",
-                  "* row of the same column."])
+                  "* row of the same column. The least high phase is printed for the",
+                  "* datasheet's cycle table."])
     out += body(sequence, ramp=False)
     out += [RULE, "* Stored data", RULE]
     out += [state_ic(word, FAR, stored[word]) for word in range(WORDS)]
     out += [state_ic(FAR, bit, 0) for bit in range(BITS - 1)]
     out.append("")
+    written = macro_cell(11, FAR)
     out += control_start(["v(dout15)", "v(xmacro.rwl15)", "v(xmacro.rwl12)", "v(xmacro.rwl13)",
-                          "v(xmacro.lat)", "v(clk)", "v(ref)"], "50p")
+                          "v(xmacro.lat)", "v(clk)", "v(xmacro.wwl11)", f"v({written}q)",
+                          "v(ref)"], "50p")
     out += ["let errors = 0", "let checks = 0"]
     out += level_checks([(1, "dout15", 1, "read word 14"), (2, "dout15", 0, "read word 15"),
                          (3, "dout15", 1, "read word 12"), (4, "dout15", 0, "read word 13"),
@@ -239,6 +251,31 @@ def read():
             " targ v(xmacro.rwl15) val=$&half td=$&t_open rise=1",
             "let decode_ns = decode * 1e9",
             "echo \"decode_ns = $&decode_ns\"",
+            # Each DOUT edge must pass before the latch closes, which it does
+            # a fixed delay after the falling edge (close_ns).
+            "let phase_ns = phase_read0",
+            "if phase_read1 > phase_ns",
+            "  let phase_ns = phase_read1",
+            "end",
+            "if phase_read0_write > phase_ns",
+            "  let phase_ns = phase_read0_write",
+            "end",
+            "echo \"close_ns = $&latch_close\"",
+            "echo \"phase_ns = $&phase_ns\"",
+            # The write of 1 into word 11, read back in the next cycle, must
+            # pass Q 50% before its wordline falls. A write that never gets
+            # there is given two periods.
+            f"let t_open = {at(4, 0)}",
+            "let t_clk = t_open",
+            "meas tran t_clk when v(clk)=$&half td=$&t_open rise=1",
+            "let t_fall = t_open + period",
+            "meas tran t_fall when v(clk)=$&half td=$&t_open fall=1",
+            "let t_q = t_open + 2 * period",
+            f"meas tran t_q when v({written}q)=$&half td=$&t_open rise=1",
+            "let t_off = t_fall",
+            "meas tran t_off when v(xmacro.wwl11)=$&half td=$&t_fall fall=1",
+            "let write_phase_ns = ((t_q - t_clk) - (t_off - t_fall)) * 1e9",
+            "echo \"write_phase_ns = $&write_phase_ns\"",
             "echo \"read_errors = $&errors\"",
             "echo \"access_ns = $&access_ns\""]
     finish(out, HERE / "read.sp")
@@ -271,19 +308,21 @@ def write():
     out += ["let half = 0.5 * supply",
             f"let t_first = {at(1, 0)}",
             f"let t_second = {at(2, 0)}",
-            # A write that never settles is given the rest of its cycle.
+            # A write that has not settled by the end of its cycle is given
+            # the whole cycle, which is longer than the write row allows at
+            # every supply.
             "let window = 0.75 * period",
-            "let rise_t = window",
-            "let fall_t = window",
+            "let rise_t = period",
+            "let fall_t = period",
             f"meas tran rise_t trig v(xmacro.wwl15) val=$&half td=$&t_first rise=1"
             f" targ v({far}q) val=$&high td=$&t_first rise=1",
             f"meas tran fall_t trig v(xmacro.wwl15) val=$&half td=$&t_first rise=1"
             f" targ v({near}q) val=$&low td=$&t_first fall=1",
             "if rise_t > window",
-            "  let rise_t = window",
+            "  let rise_t = period",
             "end",
             "if fall_t > window",
-            "  let fall_t = window",
+            "  let fall_t = period",
             "end",
             "let write1_ns = rise_t * 1e9",
             "let write0_ns = fall_t * 1e9",
