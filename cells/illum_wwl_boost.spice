@@ -95,14 +95,14 @@ XFN    FN    HB    VSS   VSS  sg13_lv_nmos w=0.30u l=0.13u as=0.090p ad=0.090p p
 * leaves every tap at 0 V.
 XHDA   HD    HB    VDD   VDD  sg13_lv_pmos w=3.00u l=0.25u as=0.900p ad=0.900p ps=6.60u pd=6.60u
 XHDB   H     HB    HD    VDD  sg13_lv_pmos w=3.00u l=0.25u as=0.900p ad=0.900p ps=6.60u pd=6.60u
-XRD0   H     T1    VSS  rppd w=1.0u l=59.541u
-XRD1   T1    T2    VSS  rppd w=1.0u l=2.417u
-XRD2   T2    T3    VSS  rppd w=1.0u l=2.989u
-XRD3   T3    T4    VSS  rppd w=1.0u l=0.621u
-XRD4   T4    T5    VSS  rppd w=1.0u l=1.261u
-XRD5   T5    T6    VSS  rppd w=1.0u l=0.551u
-XRD6   T6    T7    VSS  rppd w=1.0u l=1.749u
-XRD7   T7    VSS   VSS  rppd w=1.0u l=67.996u
+XRD0   H     T1    VSS  rppd w=1.0u l=50.083u
+XRD1   T1    T2    VSS  rppd w=1.0u l=2.501u
+XRD2   T2    T3    VSS  rppd w=1.0u l=3.156u
+XRD3   T3    T4    VSS  rppd w=1.0u l=1.944u
+XRD4   T4    T5    VSS  rppd w=1.0u l=1.470u
+XRD5   T5    T6    VSS  rppd w=1.0u l=1.456u
+XRD6   T6    T7    VSS  rppd w=1.0u l=1.832u
+XRD7   T7    VSS   VSS  rppd w=1.0u l=74.682u
 
 * ---------------------------------------------------------------------------
 * Comparator bias
@@ -133,7 +133,7 @@ XPS1   PS1   HB    VDD   VDD  sg13_lv_pmos w=1.00u l=0.30u as=0.300p ad=0.300p p
 XPL1   X1    PB    PS1   VDD  sg13_lv_pmos w=1.00u l=0.30u as=0.300p ad=0.300p ps=2.60u pd=2.60u
 XHP1   HP1   PB    PS1   VDD  sg13_lv_pmos w=0.15u l=1.00u as=0.045p ad=0.045p ps=0.90u pd=0.90u
 XHS1   X1    L1    HP1   VDD  sg13_lv_pmos w=0.30u l=0.13u as=0.090p ad=0.090p ps=1.20u pd=1.20u
-XCN1   X1    T1    VSS   VSS  sg13_lv_nmos w=1.20u l=0.25u as=0.360p ad=0.360p ps=3.00u pd=3.00u
+XCN1   X1    T1    VSS   VSS  sg13_lv_nmos w=0.60u l=0.25u as=0.180p ad=0.180p ps=1.80u pd=1.80u
 XRN1   X1    HB    VSS   VSS  sg13_lv_nmos w=0.15u l=0.13u as=0.045p ad=0.045p ps=0.90u pd=0.90u
 XYP1   Y1    X1    VDD   VDD  sg13_lv_pmos w=0.30u l=0.13u as=0.090p ad=0.090p ps=1.20u pd=1.20u
 XYN1   Y1    X1    YS1   VSS  sg13_lv_nmos w=0.30u l=0.13u as=0.090p ad=0.090p ps=1.20u pd=1.20u
@@ -156,7 +156,7 @@ XPS2   PS2   HB    VDD   VDD  sg13_lv_pmos w=1.00u l=0.30u as=0.300p ad=0.300p p
 XPL2   X2    PB    PS2   VDD  sg13_lv_pmos w=1.00u l=0.30u as=0.300p ad=0.300p ps=2.60u pd=2.60u
 XHP2   HP2   PB    PS2   VDD  sg13_lv_pmos w=0.15u l=1.00u as=0.045p ad=0.045p ps=0.90u pd=0.90u
 XHS2   X2    L2    HP2   VDD  sg13_lv_pmos w=0.30u l=0.13u as=0.090p ad=0.090p ps=1.20u pd=1.20u
-XCN2   X2    T2    VSS   VSS  sg13_lv_nmos w=1.20u l=0.25u as=0.360p ad=0.360p ps=3.00u pd=3.00u
+XCN2   X2    T2    VSS   VSS  sg13_lv_nmos w=0.60u l=0.25u as=0.180p ad=0.180p ps=1.80u pd=1.80u
 XRN2   X2    HB    VSS   VSS  sg13_lv_nmos w=0.15u l=0.13u as=0.045p ad=0.045p ps=0.90u pd=0.90u
 XYP2   Y2    X2    VDD   VDD  sg13_lv_pmos w=0.30u l=0.13u as=0.090p ad=0.090p ps=1.20u pd=1.20u
 XYN2   Y2    X2    YS2   VSS  sg13_lv_nmos w=0.30u l=0.13u as=0.090p ad=0.090p ps=1.20u pd=1.20u
@@ -179,7 +179,7 @@ XPS3   PS3   HB    VDD   VDD  sg13_lv_pmos w=1.00u l=0.30u as=0.300p ad=0.300p p
 XPL3   X3    PB    PS3   VDD  sg13_lv_pmos w=1.00u l=0.30u as=0.300p ad=0.300p ps=2.60u pd=2.60u
 XHP3   HP3   PB    PS3   VDD  sg13_lv_pmos w=0.15u l=1.00u as=0.045p ad=0.045p ps=0.90u pd=0.90u
 XHS3   X3    L3    HP3   VDD  sg13_lv_pmos w=0.30u l=0.13u as=0.090p ad=0.090p ps=1.20u pd=1.20u
-XCN3   X3    T3    VSS   VSS  sg13_lv_nmos w=1.20u l=0.25u as=0.360p ad=0.360p ps=3.00u pd=3.00u
+XCN3   X3    T3    VSS   VSS  sg13_lv_nmos w=0.60u l=0.25u as=0.180p ad=0.180p ps=1.80u pd=1.80u
 XRN3   X3    HB    VSS   VSS  sg13_lv_nmos w=0.15u l=0.13u as=0.045p ad=0.045p ps=0.90u pd=0.90u
 XYP3   Y3    X3    VDD   VDD  sg13_lv_pmos w=0.30u l=0.13u as=0.090p ad=0.090p ps=1.20u pd=1.20u
 XYN3   Y3    X3    YS3   VSS  sg13_lv_nmos w=0.30u l=0.13u as=0.090p ad=0.090p ps=1.20u pd=1.20u
@@ -202,7 +202,7 @@ XPS4   PS4   HB    VDD   VDD  sg13_lv_pmos w=1.00u l=0.30u as=0.300p ad=0.300p p
 XPL4   X4    PB    PS4   VDD  sg13_lv_pmos w=1.00u l=0.30u as=0.300p ad=0.300p ps=2.60u pd=2.60u
 XHP4   HP4   PB    PS4   VDD  sg13_lv_pmos w=0.15u l=1.00u as=0.045p ad=0.045p ps=0.90u pd=0.90u
 XHS4   X4    L4    HP4   VDD  sg13_lv_pmos w=0.30u l=0.13u as=0.090p ad=0.090p ps=1.20u pd=1.20u
-XCN4   X4    T4    VSS   VSS  sg13_lv_nmos w=1.20u l=0.25u as=0.360p ad=0.360p ps=3.00u pd=3.00u
+XCN4   X4    T4    VSS   VSS  sg13_lv_nmos w=0.60u l=0.25u as=0.180p ad=0.180p ps=1.80u pd=1.80u
 XRN4   X4    HB    VSS   VSS  sg13_lv_nmos w=0.15u l=0.13u as=0.045p ad=0.045p ps=0.90u pd=0.90u
 XYP4   Y4    X4    VDD   VDD  sg13_lv_pmos w=0.30u l=0.13u as=0.090p ad=0.090p ps=1.20u pd=1.20u
 XYN4   Y4    X4    YS4   VSS  sg13_lv_nmos w=0.30u l=0.13u as=0.090p ad=0.090p ps=1.20u pd=1.20u
@@ -225,7 +225,7 @@ XPS5   PS5   HB    VDD   VDD  sg13_lv_pmos w=1.00u l=0.30u as=0.300p ad=0.300p p
 XPL5   X5    PB    PS5   VDD  sg13_lv_pmos w=1.00u l=0.30u as=0.300p ad=0.300p ps=2.60u pd=2.60u
 XHP5   HP5   PB    PS5   VDD  sg13_lv_pmos w=0.15u l=1.00u as=0.045p ad=0.045p ps=0.90u pd=0.90u
 XHS5   X5    L5    HP5   VDD  sg13_lv_pmos w=0.30u l=0.13u as=0.090p ad=0.090p ps=1.20u pd=1.20u
-XCN5   X5    T5    VSS   VSS  sg13_lv_nmos w=1.20u l=0.25u as=0.360p ad=0.360p ps=3.00u pd=3.00u
+XCN5   X5    T5    VSS   VSS  sg13_lv_nmos w=0.60u l=0.25u as=0.180p ad=0.180p ps=1.80u pd=1.80u
 XRN5   X5    HB    VSS   VSS  sg13_lv_nmos w=0.15u l=0.13u as=0.045p ad=0.045p ps=0.90u pd=0.90u
 XYP5   Y5    X5    VDD   VDD  sg13_lv_pmos w=0.30u l=0.13u as=0.090p ad=0.090p ps=1.20u pd=1.20u
 XYN5   Y5    X5    YS5   VSS  sg13_lv_nmos w=0.30u l=0.13u as=0.090p ad=0.090p ps=1.20u pd=1.20u
@@ -248,7 +248,7 @@ XPS6   PS6   HB    VDD   VDD  sg13_lv_pmos w=1.00u l=0.30u as=0.300p ad=0.300p p
 XPL6   X6    PB    PS6   VDD  sg13_lv_pmos w=1.00u l=0.30u as=0.300p ad=0.300p ps=2.60u pd=2.60u
 XHP6   HP6   PB    PS6   VDD  sg13_lv_pmos w=0.15u l=1.00u as=0.045p ad=0.045p ps=0.90u pd=0.90u
 XHS6   X6    L6    HP6   VDD  sg13_lv_pmos w=0.30u l=0.13u as=0.090p ad=0.090p ps=1.20u pd=1.20u
-XCN6   X6    T6    VSS   VSS  sg13_lv_nmos w=1.20u l=0.25u as=0.360p ad=0.360p ps=3.00u pd=3.00u
+XCN6   X6    T6    VSS   VSS  sg13_lv_nmos w=0.60u l=0.25u as=0.180p ad=0.180p ps=1.80u pd=1.80u
 XRN6   X6    HB    VSS   VSS  sg13_lv_nmos w=0.15u l=0.13u as=0.045p ad=0.045p ps=0.90u pd=0.90u
 XYP6   Y6    X6    VDD   VDD  sg13_lv_pmos w=0.30u l=0.13u as=0.090p ad=0.090p ps=1.20u pd=1.20u
 XYN6   Y6    X6    YS6   VSS  sg13_lv_nmos w=0.30u l=0.13u as=0.090p ad=0.090p ps=1.20u pd=1.20u
@@ -271,7 +271,7 @@ XPS7   PS7   HB    VDD   VDD  sg13_lv_pmos w=1.00u l=0.30u as=0.300p ad=0.300p p
 XPL7   X7    PB    PS7   VDD  sg13_lv_pmos w=1.00u l=0.30u as=0.300p ad=0.300p ps=2.60u pd=2.60u
 XHP7   HP7   PB    PS7   VDD  sg13_lv_pmos w=0.15u l=1.00u as=0.045p ad=0.045p ps=0.90u pd=0.90u
 XHS7   X7    L7    HP7   VDD  sg13_lv_pmos w=0.30u l=0.13u as=0.090p ad=0.090p ps=1.20u pd=1.20u
-XCN7   X7    T7    VSS   VSS  sg13_lv_nmos w=1.20u l=0.25u as=0.360p ad=0.360p ps=3.00u pd=3.00u
+XCN7   X7    T7    VSS   VSS  sg13_lv_nmos w=0.60u l=0.25u as=0.180p ad=0.180p ps=1.80u pd=1.80u
 XRN7   X7    HB    VSS   VSS  sg13_lv_nmos w=0.15u l=0.13u as=0.045p ad=0.045p ps=0.90u pd=0.90u
 XYP7   Y7    X7    VDD   VDD  sg13_lv_pmos w=0.30u l=0.13u as=0.090p ad=0.090p ps=1.20u pd=1.20u
 XYN7   Y7    X7    YS7   VSS  sg13_lv_nmos w=0.30u l=0.13u as=0.090p ad=0.090p ps=1.20u pd=1.20u
