@@ -164,11 +164,11 @@ was not made.
 Corner     42df909          42df909          19544ae          19544ae
            100 cycles       10 cycles        100 cycles       10 cycles
 =========  ===============  ===============  ===============  ===============
-typical    1.588 V, 0        1.588 V, 0       1.588 V, 0       1.588 V, 0
+typical    1.588 V, 0       1.588 V, 0       1.588 V, 0       1.588 V, 0
 slow_cold  1.695 V, 0       1.594 V, 0       1.594 V, 0       1.597 V, 0
 slow_hot   1.598 V, 0       1.598 V, 0       1.598 V, 2       1.598 V, 0
 fast_hot   \-               1.584 V, 0       1.584 V, 0       1.584 V, 0
-sf_cold    1.593 V, 0        1.593 V, 0       1.596 V, 0       1.595 V, 0
+sf_cold    1.593 V, 0       1.593 V, 0       1.596 V, 0       1.595 V, 0
 =========  ===============  ===============  ===============  ===============
 
 The 10-cycle figures of 19544ae come from the same devices before the
