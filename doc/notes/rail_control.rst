@@ -190,14 +190,14 @@ The standby current of the cell was measured with
 The write time was measured with ``signoff sim signoff/illum.toml write
 --corner slow_cold,slow_hot``.
 
-==================  ============  =========================================
-Figure              Value         Limit
-==================  ============  =========================================
-boost_avg           98.2 nA       49.2 nA of the committed cell plus 51 nA
-Row leakage         9.480 nA/bit  10 nA/bit, and 9.49 by the added 0.2
-write1_ns slow_cold 6.62 ns       8 ns
-write1_ns slow_hot  6.15 ns       8 ns
-==================  ============  =========================================
+====================  ============  =========================================
+Figure                Value         Limit
+====================  ============  =========================================
+boost_avg             98.2 nA       49.2 nA of the committed cell plus 51 nA
+Row leakage           9.480 nA/bit  10 nA/bit, and 9.49 by the added 0.2
+write1_ns, slow_cold  6.62 ns       8 ns
+write1_ns, slow_hot   6.15 ns       8 ns
+====================  ============  =========================================
 
 2.4 Assessment
 ~~~~~~~~~~~~~~
