@@ -82,6 +82,7 @@ datasheet-plots: all layout
 	$(PYTHON) doc/plots/write_sf_cold.py
 	$(PYTHON) doc/plots/strike.py
 	$(PYTHON) doc/plots/leakage_corners.py
+	$(PYTHON) doc/plots/rail_supply.py
 
 # ---------------------------------------------------------------------------
 # Column slice layout (needs gdstk)

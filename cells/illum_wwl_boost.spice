@@ -102,7 +102,7 @@ XDZ  S     WB    VSS   VSS sg13_lv_nmos w=0.30u l=0.13u as=0.090p ad=0.090p ps=1
 * slow_cold and lower where the NMOS is faster or hotter.
 XAI0 AE    WB    VDD   VDD sg13_lv_pmos w=0.30u l=0.25u as=0.090p ad=0.090p ps=1.2u pd=1.2u
 XAJ0 AE    WB    VSS   VSS sg13_lv_nmos w=0.15u l=0.13u as=0.045p ad=0.045p ps=0.9u pd=0.9u
-XAD  VDDD  VDDD  SA    VSS sg13_lv_nmos w=4.00u l=0.50u as=1.200p ad=1.200p ps=8.6u pd=8.6u
+XAD  VDDD  VDDD  SA    VSS sg13_lv_nmos w=8.00u l=0.50u as=2.400p ad=2.400p ps=16.6u pd=16.6u
 XAR  SA    SAR   VSS rppd w=0.5u l=78u
 XAE  SAR   AE    VSS   VSS sg13_lv_nmos w=0.60u l=0.13u as=0.180p ad=0.180p ps=1.8u pd=1.8u
 
@@ -116,7 +116,7 @@ XDCB S1    S     cap_cmim w=3.7u l=3.7u
 * inversion, so their threshold moves little with VDD or the resistor
 * corner. The feedback device makes each snap once its output starts to
 * fall. AO trips about 0.2 V of rail below DO and ends the fast kick.
-XAP VDDD AO VSS rhigh w=0.5u l=17u
+XAP  VDDD  AO    VSS rhigh w=0.5u l=17u
 XAN  AO    SA    AS    VSS sg13_lv_nmos w=2.00u l=0.25u as=0.600p ad=0.600p ps=4.6u pd=4.6u
 XAS  AS    AE    VSS   VSS sg13_lv_nmos w=2.00u l=0.13u as=0.600p ad=0.600p ps=4.6u pd=4.6u
 XAF  AO    AX    AS    VSS sg13_lv_nmos w=1.00u l=0.13u as=0.300p ad=0.300p ps=2.6u pd=2.6u
