@@ -263,10 +263,16 @@ Keeper, DOUT edges over 10 ns          0                           fast_hot
 Keeper, read bitline above the trip    631.3 mV                    fast_hot
 =====================================  ==========================  ==========
 
-The rail stays under 1.65 V at the five corners. Between them it does not.
-The supply detector joins the larger capacitor below its threshold, which
-rises to about 1.20 V at -40 C, so at slow_cold with a 1.15 V supply the
-larger kick lifts the rail to 1.87 V (section 11).
+These rail figures are of the two-kick bootstrap of run C. The bootstrap
+is now a kick stopped on the rail, at a slope chosen from the supply
+before the kick, and its rail is judged over a supply ramp from 0.9 to
+1.32 V rather than at the corners' supplies. On the 10-cycle ramp of
+commit 76c12ca the rail stays at or below 1.602 V at slow_cold, 1.560 V at
+sf_cold, 1.464 V at slow_hot, 1.418 V at typical and VDD + 0.2 V at
+fast_hot (Write-wordline rail need and its control, section 3). The plot
+generator doc/plots/rail_supply.py (``make datasheet-plots``) draws the
+rail of each write of the 100-cycle ramp against its supply at the five
+corners.
 
 5 Upset tolerance
 -----------------
@@ -584,14 +590,13 @@ Strike upsets         9 of 32 cases flip Q at every corner (run C). Three
                       leakage of 20.6 nA per bit (section 5).
 Strike recovery       5000 ns, the window length, at every corner (run C).
                       A struck floating node returns only by leakage.
-Rail between corners  1.87 V at slow_cold with a 1.15 V supply, above the
-                      1.65 V that the kit's standard cells are
-                      characterised to. No row covers supplies between
-                      corners. Bounding it needs a detector whose
-                      threshold moves less with temperature, or a kick
-                      that stops on the rail itself.
-0.8 V (stretch)       47 bits fail at 0.8 V, slow_cold (run C). A stretch
-                      row gates nothing, and no attempt has been made.
+0.8 V (stretch)       Tried once on the stopped kick. The write of 1
+                      does not complete because the rail reaches only
+                      1.10 V (write bench at 0.8 V, slow_cold, commit
+                      596445b), and the read wordline of row 15 rises
+                      10.6 ns after CLK, past the 10 ns high phase (read
+                      bench, commit f91ec6c). A stretch row gates
+                      nothing.
 ====================  ===================================================
 
 12 Runs

@@ -288,3 +288,86 @@ was done and where it stands.
        coupling of all sixteen, and every read-access row uses the full
        column.
      - built: column 15 holds the extracted slice of rows 0 to 3 and twelve transistor cells with their estimated wire and coupling, and the neighbouring-column coupling stays for all sixteen; every read row runs on it
+
+4 Findings of the supply-range review
+-------------------------------------
+
+The review of the macro between the corners' own supplies gave the findings
+below. Each names the run that covers it. "CI" is the clean-clone CI run of
+the commit that brings this table, whose spec run judges the rows named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 26 6 24 18 20
+
+   * - Item
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - DR-19
+     - Reads of 0 return 1 at slow_hot and 1.0 V with a 10 ns cycle, because
+       the far read wordline rises late in the high phase.
+     - high
+     - The datasheet gives the least high phase and the cycle at each
+       supply (section 3.1), every bench runs at that cycle, and a project
+       row holds the reads at 1.0 and 1.1 V.
+     - read bench at slow_cold and slow_hot with ``--at vdd=1.0,1.1``
+       (read_supply)
+     - met: read_errors = 0 at both corners and supplies (commit f65257d,
+       Read cycle over the supply range); judged again in CI
+   * - DR-20
+     - The rail reaches 1.87 V at slow_cold and 1.15 V.
+     - high
+     - The kick stops on the rail, at a slope chosen from the supply
+       before the kick (Write-wordline rail need and its control, section 3).
+     - ramp bench at every corner, 100 cycles from 0.9 to 1.32 V
+       (rail_peak, ramp_writes)
+     - built: at most 1.602 V at slow_cold on the 10-cycle ramp, commit
+       76c12ca; the 100-cycle rows are judged in CI
+   * - DR-21
+     - No single threshold between two kicks fits the band.
+     - high
+     - The need was measured first, from 0.9 to 1.32 V at the slow corners
+       and crossings, and the control was chosen against it; two schemes
+       were built and recorded.
+     - need bench (``make need``) and ramp bench
+     - done: need table in the note, section 1; scheme A misses by 45 mV,
+       scheme B is the cell
+   * - DR-22
+     - A comparator cannot stop a 0.13 ns kick, and at 0.9 V it would drain
+       VB for the whole phase.
+     - high
+     - The kick is slope-limited above the slope detector's level, and
+       the stop detector is disabled once K nears VDD. The write of 1 was
+       checked at 0.9 V.
+     - ramp bench at every corner; write bench at 0.9 V
+     - met on the 10-cycle ramp; write of 1 in 7.36, 7.46 and 4.34 ns at
+       slow_cold, slow_hot and sf_cold (commit 76c12ca)
+   * - DR-23
+     - Five supplies miss the worst rail, and no mismatch run prints it.
+     - high
+     - A 100-cycle supply ramp prints the highest rail, and the slope
+       decision is judged over 30 fixed-seed samples from 0.95 to 1.10 V at
+       slow_cold.
+     - ramp_mismatch_peak and ramp_mismatch_writes
+     - judged in CI; on the cut before 76c12ca, 10 of 25 samples exceeded
+       1.65 V by up to 10 mV, which moved the slope decision down
+   * - DR-24
+     - The supply detector has no hysteresis, so the kick driver could
+       crowbar near its threshold.
+     - medium
+     - The detector is replaced. The size of the kick is set by the stop,
+       and the slope decision is sampled once, before the kick, and
+       buffered to a full-swing gate.
+     - ramp bench, which crosses the decision at every corner
+     - built: either decision near the level is safe on the 10-cycle ramp
+   * - DR-25
+     - The VB well is in neither the schematic nor the extraction.
+     - high
+     - The well is two kit diodes of 57.6 by 1.5 um on VB (about 93 fF at
+       1.5 V), and the kick is sized with it.
+     - write-row netlist (netlists/illum_write_row.spice), ramp and write
+       benches
+     - built: commit f91ec6c; the well is still not drawn

@@ -33,7 +33,7 @@ this table, because the fast P1 and P2 of sf hold QB against the slow N1
 and N2 at either temperature.
 
 ======  =======  =======  =========  ========  ===============  ===============
-VDD     sf_cold  sf_hot   slow_cold  slow_hot  ss_cold_fast_    ss_hot_fast_
+VDD     sf_cold  sf_hot   slow_cold  slow_hot  ss_cold_fast\_   ss_hot_fast\_
 (V)                                            passives         passives
 ======  =======  =======  =========  ========  ===============  ===============
 0.90    1.28     1.00     1.36       1.08      1.36             1.08
@@ -228,3 +228,163 @@ only. Mismatch was not simulated. The leakage meets its limit by
 falling supply was run. The crossings ss_cold_fast_passives,
 ss_hot_fast_passives, sf_hot and fs_cold_low were not run on the ramp,
 because the ramp rows do not name them.
+
+3 Scheme B: kick stopped on the rail
+------------------------------------
+
+3.1 Design
+~~~~~~~~~~
+
+One kick capacitor (15.5 x 15.5 um) lifts VB, and a detector on VB ends
+the kick once the rail passes the stop level. The kick is large enough to
+write a 1 at 0.9 V, where the rail never reaches the stop level. From
+about 1.0 V up the stop ends it. Two things keep the stop close to its
+level. The kick slope is chosen before the kick starts, and a slow kick
+approaches the level at about a third of the fast slope. The stop switches
+sit next to K, so no charge stored in the driver follows the stop.
+
+The stop level comes from S, which is VB less a long NMOS diode (1/1 um),
+divided by two rppd resistors (36 and 78 um) and compared against the
+NMOS threshold of a comparator (2/0.25 um) with a rhigh load. The diode's
+current density is near its zero-temperature point, so the level falls
+only about 0.14 V from -40 to 125 C at slow, and it follows the NMOS from
+corner to corner as the write of 1 does. The comparator's output feeds
+back through XDF, so it snaps once it starts to fall. A latch holds the
+stop until KN clears it, and a capacitor across the upper resistor passes
+a fast rail edge to S at once.
+
+The slope is chosen by a supply detector, VDD less a wide NMOS diode
+across an rppd resistor, with its own comparator. It is enabled with the
+write clock, settles while the rail still sits at VDD, and is sampled when
+the kick starts. Below about 1.0 V at slow_cold the kick runs through the
+fast path alone. Above it a 28 um rppd resistor carries the kick. At
+125 C the detector trips lower and the slow kick serves every supply.
+
+The detector draws from VB only between the start of the kick and the
+stop, or until K is within about 15% of VDD in a cycle that never
+reaches the stop level. All detector and stop logic sits on VDDD, which a
+2/0.25 um PMOS connects only in the high phase of a write cycle, so the
+standby current is that of one long PMOS. The diode chain on VB is cut by
+a PMOS header in standby.
+
+The table below gives the devices that set the figures.
+
+==========  ====================  ==========================================
+Device      Size                  Sets
+==========  ====================  ==========================================
+XC1         cap_cmim 15.5x15.5    Kick, rail about 1.41 V at 0.9 V slow_cold
+XDD         nmos 1.0/1.0          Stop level and its temperature change
+XDRB, XDR   rppd 0.5/36, 0.5/78   Stop level, 1.40 to 1.50 V static at slow
+XDN, XDP    nmos 2/0.25, rhigh    Stop comparator threshold
+XAD, XAR    nmos 4/0.5, rppd 78   Slope choice near 1.0 V at slow_cold
+XKRS        rppd 1.0/28           Slow kick slope
+XHD         pmos 2.0/0.25         Standby current of the detector supply
+==========  ====================  ==========================================
+
+3.2 Results
+~~~~~~~~~~~
+
+The supply-ramp bench writes word 15 with 1 and 0 in turn while VDD
+ramps from 0.9 to 1.32 V, and prints the rail peak of each write. The
+10-cycle ramp (``signoff sim signoff/illum.toml ramp --corner CORNER
+--samples 0 --at cycles=10``) gave the peaks below, in volts, with no
+failed write. slow_cold and sf_cold are from commit 76c12ca. slow_hot,
+typical and fast_hot are from the cut before it, whose slope detector had
+a 34 um load instead of 17 um (build r36), which moves only the supply at
+which the slow kick starts.
+
+=========  =====  =====  =====  =====  =====  =====  =====  =====  =====
+VDD (V)    0.91   0.95   0.99   1.04   1.08   1.12   1.20   1.25   1.32
+=========  =====  =====  =====  =====  =====  =====  =====  =====  =====
+slow_cold  1.447  1.521  1.462  1.499  1.527  1.546  1.576  1.588  1.602
+sf_cold    1.446  1.414  1.441  1.470  1.495  1.512  1.540  1.551  1.560
+slow_hot   1.337  1.371  1.397  1.416  1.433  1.444  1.461  1.464  1.320
+typical    1.309  1.338  1.363  1.380  1.395  1.404  1.418  1.415  1.320
+fast_hot   1.182  1.193  1.200  1.120  1.108  1.151  1.235  1.277  1.320
+=========  =====  =====  =====  =====  =====  =====  =====  =====  =====
+
+The highest rail lies at slow_cold, at 1.32 V in the slow kick and near
+0.95 V at the end of the fast kick, where the rail is a full kick of about
+1.59 x VDD. The slope detector therefore has a narrow window at -40 C. It
+must hand over to the slow kick below about 1.0 V at slow_cold, where a
+full kick stays under 1.65 V, and above 0.9 V at sf_cold, where a slow
+kick writes a 1 in 9.0 ns instead of 4.3 ns (write bench at 0.9 V, commit
+76c12ca and the cut before it). The 100-cycle ramps at the five corners
+and the 30 mismatch samples from 0.95 to 1.10 V at slow_cold are rows of
+the spec run (rail_peak, ramp_writes, ramp_mismatch_peak and
+ramp_mismatch_writes), and the CI run of the commit that brings this note
+prints them. On the cut before 76c12ca, whose slope detector handed over
+near 1.04 V, 10 of 25 samples exceeded 1.65 V by up to 10 mV at 1.044 V,
+and the hand-over spread by about 15 mV over the samples (build r35).
+
+The write bench at 0.9 V gave the write times below on commit 76c12ca.
+
+==========  ==========  ===========
+Corner      write1_ns   Rail (V)
+==========  ==========  ===========
+slow_cold   7.36        1.413
+slow_hot    7.46        1.299
+sf_cold     4.34        1.417
+==========  ==========  ===========
+
+The leakage bench at fast_hot (``signoff sim signoff/illum.toml leakage
+--corner fast_hot``, commit 76c12ca) gave boost_avg = 80.9 nA against
+49.2 nA for the two-kick cell, that is 31.7 nA or 0.12 nA per bit more,
+and the leakage row at 9.41 nA per bit. The control re-arms every cycle
+from KN and holds no state across cycles, so it has no start-up of its
+own. Its stop is a one-shot per cycle, so it has no loop to be unstable.
+
+3.3 Steps of the design
+~~~~~~~~~~~~~~~~~~~~~~~
+
+The first cuts failed as listed below, each with its cause and the change
+that followed. The figures are from 10-cycle ramps at slow_cold.
+
+==  =========================================  =========================================
+#   Failure                                    Cause and fix
+==  =========================================  =========================================
+1   Rail 1.71 V at 1.32 V                      A 1.2 kOhm slope resistor let VB rise in
+                                               about 0.2 ns. The kick runs through a
+                                               slope resistor or current path.
+2   No stop at all, rail 2.0 V                 The detector was disabled once K neared
+                                               VDD, before it had tripped. The divider
+                                               now settles at VDD before the kick.
+3   S lagged the rail by 0.5 ns                S started from a floating level and the
+                                               divider was slow. S is reset, enabled
+                                               with the clock and compensated.
+4   Overshoot hidden by the bench              A 200 ps maximum step put the peak at
+                                               1.636 V; at 25 ps it is 1.677 V. The ramp
+                                               bench steps at 25 ps at most.
+5   Rail crept 30 to 80 mV after the stop      Charge on the driver's inner nodes
+                                               followed the stop. The stop switches sit
+                                               next to K.
+6   Stop level rose with VDD, 1.45 to 1.64 V   Overshoot is slope times comparator
+                                               delay. The slope is now chosen before the
+                                               kick, and the slow kick ends the approach.
+7   Slope choice slowed the 0.9 V kick         A choice taken during the kick cut in at
+                                               low supply. It is sampled at the kick
+                                               start from a VDD detector.
+8   Stop level 0.12 V higher at fast           rhigh spans 1020 to 1700 ohm/sq over the
+    passives                                   corners. The divider is rppd (234 to 286).
+9   Leakage 230 nA, row 9.997 nA/bit           Off devices leak 7 (NMOS) to 15 (PMOS)
+                                               nA/um at fast_hot, and NMOS leak more at
+                                               longer L. The detector supply is gated
+                                               and the off PMOS are 0.25 um long.
+10  Write of 1 failed at 0.9 V, 20 ns          The kick starts 2.5 ns after DWL passes
+                                               60% at slow_cold, and a series resistor
+                                               slowed it. The fast path has no resistor,
+                                               wider PMOS and a 15.5 um capacitor.
+==  =========================================  =========================================
+
+4 Choice
+--------
+
+Scheme B is the cell. It holds the rail under 1.65 V at the five
+corners on the 10-cycle ramp with no failed write, it writes a 1 within
+8 ns at 0.9 V at the slow corners, and it adds 0.12 nA per bit at
+fast_hot. Scheme A sizes the kick before it starts, which removes the
+race with the comparator, but its seven thresholds must each fall in a
+window 58 to 101 mV wide at slow_cold and were placed by settling rather
+than by a static trip, and its decode glitch took one write to 1.695 V.
+Scheme B needs one accurate level, the stop, and one coarse decision,
+the slope, whose window at -40 C is the tightest figure left.

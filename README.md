@@ -96,7 +96,10 @@ the corner at which each figure is worst.
 | Critical charge ratio (stretch) | at least 2 | 4.64 | fast_hot | A | Sch. | met |
 | Function at 0.8 V (stretch) | 0 bits | 47 | slow_cold | A | Ext. | missed |
 | Held DOUT after RE low (project) | 0 bits | 0 | every corner | A | Ext. | met |
-| Rail peak (project) | at most 1.65 V | 1.563 V | fast_hot | A | Ext. | met |
+| Rail peak over the supply ramp, 0.9 to 1.32 V (project) | at most 1.65 V | 1.602 V on the 10-cycle ramp, commit 76c12ca; 100 cycles judged in CI | slow_cold | ramp | Ext. | met on 10 cycles |
+| Failed writes over the supply ramp (project) | 0 | 0 on the 10-cycle ramp, commit 76c12ca | every corner | ramp | Ext. | met on 10 cycles |
+| Rail peak over 30 mismatch samples, 0.95 to 1.10 V (project) | at most 1.65 V | judged in CI | slow_cold | ramp | Ext. | in CI |
+| Failed writes over 30 mismatch samples (project) | 0 | judged in CI | slow_cold | ramp | Ext. | in CI |
 | Read access at sf_cold (project) | at most 8 ns | 2.91 ns | sf_cold | A | Ext. | met |
 | Slice read access (slice configuration) | at most 8 ns | 3.40 ns (3.31 at slow_hot) | slow_cold | S | Ext. | met |
 | Model agreement | at most 15% | 9.22% (read of 0) | typical | M | model against Ext. | met |
@@ -123,7 +126,6 @@ The second table gives figures that no row judges.
 | Write of 0, WWL to Q | 1.06 ns | slow_cold | A | Ext. |
 | Write of 1 at sf_cold | 3.63 ns | sf_cold | A | Ext. |
 | Rail as Q crosses 50% | 1.42 V | sf_cold | A | Ext. |
-| Rail peak between corners | 1.87 V at 1.15 V | slow_cold | M | Ext. |
 | Leakage, stored 0 and stored 1 cells | 7.38 to 7.41 nA, 6.69 to 10.22 nA | fast_hot | A | Sch. |
 | Leakage, column periphery and shared periphery | 12.29 nA over 16, 244.5 nA over 256 | fast_hot | A | Sch. |
 | Sense trip point | 0.651 V | fast_hot | K | Sch. |
