@@ -2,16 +2,13 @@
 * illum_wwl_boost.spice    Write-wordline bootstrap of the driver rail
 * ---------------------------------------------------------------------------
 * VB feeds the 16 write-wordline drivers. It sits at VDD while the clock is
-* low. In a write cycle one kick capacitor lifts it through a series
-* resistor, so the rail rises at a limited slope, and a detector on VB
+* low. In a write cycle one kick capacitor lifts it, and a detector on VB
 * stops the kick once the rail passes its stop level. The kick is large
 * enough for the write of 1 at 0.9 V, where the rail never reaches the stop
-* level; from about 1.0 V up the stop ends it. The stop level comes from an
-* NMOS diode whose current density sits near its zero-temperature point,
-* so it is about 1.5 V at slow from -40 to 125 C and lower where the NMOS
-* is faster, where the write also needs less. The stop is latched for the
-* rest of the cycle and cleared when the kick ends, and the detector draws
-* current only between the start of a kick and its stop.
+* level. A supply detector, sampled before the kick, gives the fast kick
+* below about 1.0 V at slow_cold and a slope-limited kick above it, so the
+* stop comes late by little. The stop is latched for the rest of the cycle
+* and cleared when the kick ends.
 * Junctions are as = ad = W x 0.3 um and ps = pd = 2 x (W + 0.3 um).
 
 .subckt illum_wwl_boost CK DWL WE VB VDD VSS
@@ -84,9 +81,9 @@ XKN  KL    K     VSS   VSS sg13_lv_nmos w=0.15u l=6.00u as=0.045p ad=0.045p ps=0
 XKQ KH KL VDDD VDD sg13_lv_pmos w=0.30u l=0.13u as=0.090p ad=0.090p ps=1.2u pd=1.2u
 XKM  KH    KL    VSS   VSS sg13_lv_nmos w=0.30u l=0.13u as=0.090p ad=0.090p ps=1.2u pd=1.2u
 
-* S1 is VB less an NMOS diode, divided down to SA and S. The tail current
-* is set by S across XDR, so the drops of XDR1A and XDR1B are fixed shares
-* of the comparator threshold. The diode is long, so its current density
+* S1 is VB less an NMOS diode, divided down to S. The tail current is set
+* by S across XDR, so the drop of XDRB is a fixed share of the comparator
+* threshold. The diode is long, so its current density
 * lies near its zero-temperature point and the levels follow the NMOS from
 * corner to corner as the write does, with little change from -40 to 125 C.
 XDH  DT    WB    VB    VB  sg13_lv_pmos w=0.60u l=0.25u as=0.180p ad=0.180p ps=1.8u pd=1.8u
@@ -106,7 +103,7 @@ XAD  VDDD  VDDD  SA    VSS sg13_lv_nmos w=8.00u l=0.50u as=2.400p ad=2.400p ps=1
 XAR  SA    SAR   VSS rppd w=0.5u l=78u
 XAE  SAR   AE    VSS   VSS sg13_lv_nmos w=0.60u l=0.13u as=0.180p ad=0.180p ps=1.8u pd=1.8u
 
-* Compensate the divider so that a fast rail edge reaches SA and S at once
+* Compensate the divider so that a fast rail edge reaches S at once
 XDCB S1    S     cap_cmim w=3.7u l=3.7u
 
 * ---------------------------------------------------------------------------
@@ -115,7 +112,7 @@ XDCB S1    S     cap_cmim w=3.7u l=3.7u
 * Both trip near the NMOS threshold against a rhigh load, in weak
 * inversion, so their threshold moves little with VDD or the resistor
 * corner. The feedback device makes each snap once its output starts to
-* fall. AO trips about 0.2 V of rail below DO and ends the fast kick.
+* fall. AO compares the supply and DO the rail.
 XAP  VDDD  AO    VSS rhigh w=0.5u l=17u
 XAN  AO    SA    AS    VSS sg13_lv_nmos w=2.00u l=0.25u as=0.600p ad=0.600p ps=4.6u pd=4.6u
 XAS  AS    AE    VSS   VSS sg13_lv_nmos w=2.00u l=0.13u as=0.600p ad=0.600p ps=4.6u pd=4.6u
