@@ -16,35 +16,18 @@ bootstrap cell is newer than its logs.
 """
 
 import re
-import subprocess
 import sys
 
 import matplotlib
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt
 
-from waveforms import (MAIN_CONFIG, ROOT, SCRATCH, PlotError, fail, run_folder, save_png,
-                       source_state)
+from waveforms import MAIN_CONFIG, ROOT, SCRATCH, PlotError, fail, run_folder, save_png, simulate
 
 NAME = "rail_supply"
 CORNERS = ("slow_cold", "slow_hot", "typical", "fast_hot", "sf_cold")
 CEILING = 1.65
 CYCLE = re.compile(r"^cycle (\d+) supply (\S+) rail (\S+) data (\S+) miss (\S+)$", re.M)
-
-
-def run(out):
-    command = ["signoff", "sim", MAIN_CONFIG, "ramp", "--corner", ",".join(CORNERS),
-               "--samples", "0", "-j", "5", "--out", str(out.relative_to(ROOT))]
-    print("+", " ".join(command), flush=True)
-    state = source_state()
-    result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
-    print(result.stdout, end="")
-    print(result.stderr, end="", file=sys.stderr)
-    rows = [line for line in result.stdout.splitlines() if line.startswith("row ")]
-    missed_only = rows and all(re.match(r"row \w+, (met|missed) ", line) for line in rows)
-    if result.returncode != 0 and not (result.returncode == 1 and missed_only):
-        raise PlotError(f"`{' '.join(command)}` exited with {result.returncode}")
-    (out / "source.txt").write_text(f"{' '.join(command)}\n{state}\n")
 
 
 def check_reuse(out):
@@ -69,7 +52,7 @@ def main():
     if "--reuse" in sys.argv[1:]:
         check_reuse(out)
     else:
-        run(out)
+        simulate(MAIN_CONFIG, ["ramp"], CORNERS, out, jobs=5, options=("--samples", "0"))
 
     figure_, axes = plt.subplots(figsize=(7.0, 4.2))
     for corner in CORNERS:

@@ -60,10 +60,11 @@ def write_config(name, bench, deck, may_fail=()):
 # ---------------------------------------------------------------------------
 # Runs
 # ---------------------------------------------------------------------------
-def simulate(config, benches, corners, out):
-    """Run benches at corners, one at a time, into the folder `out`."""
+def simulate(config, benches, corners, out, jobs=1, options=()):
+    """Run benches at corners, `jobs` at a time, into the folder `out`."""
     command = ["signoff", "sim", str(Path(config).resolve().relative_to(ROOT)), *benches,
-               "--corner", ",".join(corners), "-j", "1", "--out", str(out.relative_to(ROOT))]
+               "--corner", ",".join(corners), *options, "-j", str(jobs),
+               "--out", str(out.relative_to(ROOT))]
     print("+", " ".join(command), flush=True)
     state = source_state()
     result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
