@@ -29,26 +29,29 @@ XRK  RG    D3    VB    VB  sg13_lv_pmos w=0.15u l=0.50u as=0.045p ad=0.045p ps=0
 * ---------------------------------------------------------------------------
 * The kick waits for the clock buffer's dummy write wordline, which rises
 * no sooner than a real one. D1 is a NAND with WE that trips near 60% of
-* VDD, and a cycle without a write never kicks the rail.
+* VDD, and a cycle without a write never kicks the rail. The chain to D3
+* and K1B drives the 12 um kick switches, so its NMOS are wide: the kick
+* starts about 1 ns after DWL passes 60% at slow_cold and 1.0 V, which
+* leaves the slow kick time to write a 1 where it takes over.
 XP1A D1    DWL   VDD   VDD sg13_lv_pmos w=0.60u l=0.13u as=0.180p ad=0.180p ps=1.8u pd=1.8u
 XP1B D1    WE    VDD   VDD sg13_lv_pmos w=0.60u l=0.13u as=0.180p ad=0.180p ps=1.8u pd=1.8u
-XN1A D1    DWL   N1S   VSS sg13_lv_nmos w=0.30u l=0.13u as=0.090p ad=0.090p ps=1.2u pd=1.2u
-XN1B N1S   WE    VSS   VSS sg13_lv_nmos w=0.30u l=0.13u as=0.090p ad=0.090p ps=1.2u pd=1.2u
+XN1A D1    DWL   N1S   VSS sg13_lv_nmos w=0.60u l=0.13u as=0.180p ad=0.180p ps=1.8u pd=1.8u
+XN1B N1S   WE    VSS   VSS sg13_lv_nmos w=0.60u l=0.13u as=0.180p ad=0.180p ps=1.8u pd=1.8u
 
-XP2  KN    D1    VDD   VDD sg13_lv_pmos w=0.60u l=0.35u as=0.180p ad=0.180p ps=1.8u pd=1.8u
+XP2  KN    D1    VDD   VDD sg13_lv_pmos w=1.20u l=0.25u as=0.360p ad=0.360p ps=3.0u pd=3.0u
 XN2  KN    D1    VSS   VSS sg13_lv_nmos w=0.60u l=0.13u as=0.180p ad=0.180p ps=1.8u pd=1.8u
 
-XP3  D3    KN    VDD   VDD sg13_lv_pmos w=0.60u l=0.13u as=0.180p ad=0.180p ps=1.8u pd=1.8u
-XN3A D3    KN    N3S   VSS sg13_lv_nmos w=0.60u l=0.13u as=0.180p ad=0.180p ps=1.8u pd=1.8u
-XN3B N3S   KN    VSS   VSS sg13_lv_nmos w=0.60u l=0.13u as=0.180p ad=0.180p ps=1.8u pd=1.8u
+XP3  D3    KN    VDD   VDD sg13_lv_pmos w=1.20u l=0.13u as=0.360p ad=0.360p ps=3.0u pd=3.0u
+XN3A D3    KN    N3S   VSS sg13_lv_nmos w=2.00u l=0.13u as=0.600p ad=0.600p ps=4.6u pd=4.6u
+XN3B N3S   KN    VSS   VSS sg13_lv_nmos w=2.00u l=0.13u as=0.600p ad=0.600p ps=4.6u pd=4.6u
 
 * K1B also falls with CK, so the kick is withdrawn before the write
 * wordline is released and the driver PMOS of the released row sees VB
 * near VDD.
 XP7A K1B   KN    VDD   VDD sg13_lv_pmos w=0.60u l=0.13u as=0.180p ad=0.180p ps=1.8u pd=1.8u
 XP7B K1B   CK    VDD   VDD sg13_lv_pmos w=0.60u l=0.13u as=0.180p ad=0.180p ps=1.8u pd=1.8u
-XN7A K1B   KN    N7S   VSS sg13_lv_nmos w=0.50u l=0.13u as=0.150p ad=0.150p ps=1.6u pd=1.6u
-XN7B N7S   CK    VSS   VSS sg13_lv_nmos w=0.50u l=0.13u as=0.150p ad=0.150p ps=1.6u pd=1.6u
+XN7A K1B   KN    N7S   VSS sg13_lv_nmos w=2.00u l=0.13u as=0.600p ad=0.600p ps=4.6u pd=4.6u
+XN7B N7S   CK    VSS   VSS sg13_lv_nmos w=2.00u l=0.13u as=0.600p ad=0.600p ps=4.6u pd=4.6u
 
 * ---------------------------------------------------------------------------
 * Rail detector
@@ -175,7 +178,8 @@ XN4  K     K1B   VSS   VSS sg13_lv_nmos w=2.00u l=0.13u as=0.600p ad=0.600p ps=4
 * ---------------------------------------------------------------------------
 * Against about 170 fF on VB (the selected wordline, the 16 drivers and
 * their shifters, the wire and the n-well), a full kick lifts VB by about
-* 0.55 x VDD.
-XC1  VB    K     cap_cmim w=15.5u l=15.5u
+* 0.6 x VDD: 1.44 V at 0.9 V and slow_cold, and 1.60 V where the slow
+* kick takes over near 1.0 V, which is as high as the ceiling allows.
+XC1  VB    K     cap_cmim w=16.5u l=16.5u
 
 .ends illum_wwl_boost
