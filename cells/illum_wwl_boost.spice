@@ -8,7 +8,10 @@
 * level. A supply detector, sampled before the kick, gives the fast kick
 * below about 1.0 V at slow_cold and a slope-limited kick above it, so the
 * stop comes late by little. The stop is latched for the rest of the cycle
-* and cleared when the kick ends.
+* and cleared when the kick ends. Below about 0.93 V at slow_cold a second,
+* smaller capacitor kicks late in the main kick, unless the rail has
+* already passed the stop level, because the cell needs about 1.49 V at
+* 0.9 V in its worst mismatch samples.
 * Junctions are as = ad = W x 0.3 um and ps = pd = 2 x (W + 0.3 um).
 
 .subckt illum_wwl_boost CK DWL WE VB VDD VSS
@@ -83,6 +86,12 @@ XKP KL K VDDD VDD sg13_lv_pmos w=1.00u l=0.13u as=0.300p ad=0.300p ps=2.6u pd=2.
 XKN  KL    K     VSS   VSS sg13_lv_nmos w=0.15u l=6.00u as=0.045p ad=0.045p ps=0.9u pd=0.9u
 XKQ KH KL VDDD VDD sg13_lv_pmos w=0.30u l=0.13u as=0.090p ad=0.090p ps=1.2u pd=1.2u
 XKM  KH    KL    VSS   VSS sg13_lv_nmos w=0.30u l=0.13u as=0.090p ad=0.090p ps=1.2u pd=1.2u
+* KD falls once K passes about two thirds of VDD, late in the main kick,
+* and starts the second kick. KE is its inverse.
+XKR  KD    K     VDDD  VDD sg13_lv_pmos w=0.60u l=0.13u as=0.180p ad=0.180p ps=1.8u pd=1.8u
+XKS  KD    K     VSS   VSS sg13_lv_nmos w=0.15u l=0.50u as=0.045p ad=0.045p ps=0.9u pd=0.9u
+XKT  KE    KD    VDDD  VDD sg13_lv_pmos w=0.30u l=0.13u as=0.090p ad=0.090p ps=1.2u pd=1.2u
+XKU  KE    KD    VSS   VSS sg13_lv_nmos w=0.15u l=0.13u as=0.045p ad=0.045p ps=0.9u pd=0.9u
 
 * S1 is VB less an NMOS diode, divided down to S. The tail current is set
 * by S across XDR, so the drop of XDRB is a fixed share of the comparator
@@ -106,6 +115,24 @@ XAD  VDDD  VDDD  SA    VSS sg13_lv_nmos w=8.00u l=0.50u as=2.400p ad=2.400p ps=1
 XAR  SA    SAR   VSS rppd w=0.5u l=78u
 XAE  SAR   AE    VSS   VSS sg13_lv_nmos w=0.60u l=0.13u as=0.180p ad=0.180p ps=1.8u pd=1.8u
 
+* The low-supply detector LS is VDD divided by rppd, so it trips at a
+* fixed share of VDD against the NMOS threshold: 0.92 V at slow_cold on a
+* static sweep and 0.93 to 0.94 V in a write, where it has about 3 ns to
+* settle; 0.94 V static at ss_cold_fast_passives and lower at every other
+* corner. It and its comparator hang from VDD
+* through their own header, so their 33 uA do not load VDDD, and LS rests
+* at VSS, so that its latching comparator starts from the low-supply side.
+* XLH leaks about 56 nA at fast_hot in standby.
+XLH  LT    LHB   VDD   VDD sg13_lv_pmos w=6.00u l=0.25u as=1.800p ad=1.800p ps=12.6u pd=12.6u
+* Its header has its own buffer, so WB, which times the other detectors,
+* sees only a small gate.
+XLW1 WBI   WB    VDD   VDD sg13_lv_pmos w=0.30u l=0.13u as=0.090p ad=0.090p ps=1.2u pd=1.2u
+XLW2 WBI   WB    VSS   VSS sg13_lv_nmos w=0.15u l=0.13u as=0.045p ad=0.045p ps=0.9u pd=0.9u
+XLW3 LHB   WBI   VDD   VDD sg13_lv_pmos w=1.00u l=0.13u as=0.300p ad=0.300p ps=2.6u pd=2.6u
+XLW4 LHB   WBI   VSS   VSS sg13_lv_nmos w=0.50u l=0.13u as=0.150p ad=0.150p ps=1.6u pd=1.6u
+XLT  LT    LS    VSS rppd w=0.5u l=63.5u
+XLB  LS    VSS   VSS rppd w=0.5u l=56.5u
+
 * Compensate the divider so that a fast rail edge reaches S at once
 XDCB S1    S     cap_cmim w=3.7u l=3.7u
 
@@ -122,6 +149,15 @@ XAS  AS    AE    VSS   VSS sg13_lv_nmos w=2.00u l=0.13u as=0.600p ad=0.600p ps=4
 XAF  AO    AX    AS    VSS sg13_lv_nmos w=1.00u l=0.13u as=0.300p ad=0.300p ps=2.6u pd=2.6u
 XAI AX AO VDDD VDD sg13_lv_pmos w=0.60u l=0.13u as=0.180p ad=0.180p ps=1.8u pd=1.8u
 XAJ  AX    AO    VSS   VSS sg13_lv_nmos w=0.15u l=0.50u as=0.045p ad=0.045p ps=0.9u pd=0.9u
+
+* LO compares the supply with the low-supply level. Its load is rppd,
+* whose spread over the corners is a fifth of rhigh's.
+XLP  LT    LO    VSS rppd w=0.5u l=100u
+XLN  LO    LS    LSS   VSS sg13_lv_nmos w=4.00u l=0.50u as=1.200p ad=1.200p ps=8.6u pd=8.6u
+XLS  LSS   AE    VSS   VSS sg13_lv_nmos w=2.00u l=0.13u as=0.600p ad=0.600p ps=4.6u pd=4.6u
+XLF  LO    LX    LSS   VSS sg13_lv_nmos w=1.00u l=0.13u as=0.300p ad=0.300p ps=2.6u pd=2.6u
+XLI  LX    LO    LT    VDD sg13_lv_pmos w=0.60u l=0.13u as=0.180p ad=0.180p ps=1.8u pd=1.8u
+XLJ  LX    LO    VSS   VSS sg13_lv_nmos w=0.15u l=0.50u as=0.045p ad=0.045p ps=0.9u pd=0.9u
 
 XDP VDDD DO VSS rhigh w=0.5u l=17u
 XDN  DO    S     DS    VSS sg13_lv_nmos w=2.00u l=0.25u as=0.600p ad=0.600p ps=4.6u pd=4.6u
@@ -143,6 +179,16 @@ XGP1 GN FL VDDD VDD sg13_lv_pmos w=0.30u l=0.13u as=0.090p ad=0.090p ps=1.2u pd=
 XGN1 GN    FL    VSS   VSS sg13_lv_nmos w=0.15u l=0.13u as=0.045p ad=0.045p ps=0.9u pd=0.9u
 XGP FG GN VDDD VDD sg13_lv_pmos w=1.00u l=0.13u as=0.300p ad=0.300p ps=2.6u pd=2.6u
 XGN  FG    GN    VSS   VSS sg13_lv_nmos w=0.50u l=0.13u as=0.150p ad=0.150p ps=1.6u pd=1.6u
+
+* LX is sampled when KD falls, late in the main kick, so the comparator
+* has had the main kick to settle. LG is low
+* when the supply lies below the low-supply level.
+XHT  LX    KD    LL    VSS sg13_lv_nmos w=0.30u l=0.13u as=0.090p ad=0.090p ps=1.2u pd=1.2u
+XHU  LX    KE    LL    VDD sg13_lv_pmos w=0.30u l=0.13u as=0.090p ad=0.090p ps=1.2u pd=1.2u
+XHP1 LN    LL    VDDD  VDD sg13_lv_pmos w=0.30u l=0.13u as=0.090p ad=0.090p ps=1.2u pd=1.2u
+XHN1 LN    LL    VSS   VSS sg13_lv_nmos w=0.15u l=0.13u as=0.045p ad=0.045p ps=0.9u pd=0.9u
+XHP  LG    LN    VDDD  VDD sg13_lv_pmos w=0.60u l=0.13u as=0.180p ad=0.180p ps=1.8u pd=1.8u
+XHN  LG    LN    VSS   VSS sg13_lv_nmos w=0.30u l=0.13u as=0.090p ad=0.090p ps=1.2u pd=1.2u
 
 * ---------------------------------------------------------------------------
 * Stop latch
@@ -173,6 +219,20 @@ XP4T KU    DOB   KJ    VDD sg13_lv_pmos w=8.00u l=0.13u as=2.400p ad=2.400p ps=1
 XP4U K     STOP  KU    VDD sg13_lv_pmos w=8.00u l=0.13u as=2.400p ad=2.400p ps=16.6u pd=16.6u
 XN4  K     K1B   VSS   VSS sg13_lv_nmos w=2.00u l=0.13u as=0.600p ad=0.600p ps=4.6u pd=4.6u
 
+* Second kick, below the low-supply level only, late in the main kick:
+* K2 rises from VDD once KD falls while K1B, LG, STOP and DOB are low, so
+* a rail that has passed the stop level gets no second kick. K1B, on VDD,
+* keeps the stack off in standby, where VDDD and its logic float. K2 is
+* held at VSS between kicks and floats when it is not driven, so XC2 then
+* loads VB only through its bottom plate's junctions. Five 6 um PMOS in
+* series lift K2 within about 0.5 ns at 0.9 V and slow_cold.
+XQ0  KQ0   K1B   VDD   VDD sg13_lv_pmos w=6.00u l=0.13u as=1.800p ad=1.800p ps=12.6u pd=12.6u
+XQ1  KQ1   LG    KQ0   VDD sg13_lv_pmos w=6.00u l=0.13u as=1.800p ad=1.800p ps=12.6u pd=12.6u
+XQ2  KQ2   KD    KQ1   VDD sg13_lv_pmos w=6.00u l=0.13u as=1.800p ad=1.800p ps=12.6u pd=12.6u
+XQ3  KQ3   STOP  KQ2   VDD sg13_lv_pmos w=6.00u l=0.13u as=1.800p ad=1.800p ps=12.6u pd=12.6u
+XQ4  K2    DOB   KQ3   VDD sg13_lv_pmos w=6.00u l=0.13u as=1.800p ad=1.800p ps=12.6u pd=12.6u
+XQN  K2    K1B   VSS   VSS sg13_lv_nmos w=1.00u l=0.13u as=0.300p ad=0.300p ps=2.6u pd=2.6u
+
 * ---------------------------------------------------------------------------
 * Boost capacitor
 * ---------------------------------------------------------------------------
@@ -180,6 +240,9 @@ XN4  K     K1B   VSS   VSS sg13_lv_nmos w=2.00u l=0.13u as=0.600p ad=0.600p ps=4
 * their shifters, the wire and the n-well), a full kick lifts VB by about
 * 0.6 x VDD: 1.44 V at 0.9 V and slow_cold, and 1.60 V where the slow
 * kick takes over near 1.0 V, which is as high as the ceiling allows.
+* XC2 adds about 0.07 V: 1.51 V at 0.9 V and slow_cold, and about 1.57 V
+* where the low-supply detector ends it.
 XC1  VB    K     cap_cmim w=16.5u l=16.5u
+XC2  VB    K2    cap_cmim w=9.0u l=9.0u
 
 .ends illum_wwl_boost
