@@ -106,9 +106,12 @@ cycle has moved before a read bitline is released. ACK then raises the read
 wordline of RA, opens the output latch and enables the keeper.
 
 A write starts at the rising edge without waiting for the pulse. The write
-wordline of WA rises on a rail (VB) that two MIM capacitors kick above VDD,
-and a supply detector joins the larger capacitor only at low supply, so the
-rail stays under 1.65 V at every corner. The write driver drives WBL only
+wordline of WA rises on a rail (VB) that a MIM capacitor kicks above VDD.
+A detector on VB stops the kick at a fixed rail level, a supply detector
+slows the kick above about 1.0 V so that the stop comes late by little,
+and below about 0.93 V a second, smaller capacitor adds to the kick. The
+rail stays under 1.65 V from 0.9 to 1.32 V at the five corners. The write
+driver drives WBL only
 inside the write window, and the window closes only after a dummy write
 wordline at the far end has fallen below 10% of VDD. That release, after
 the falling edge, ends the hold time.
@@ -265,11 +268,15 @@ Keeper, read bitline above the trip    631.3 mV                    fast_hot
 
 These rail figures are of the two-kick bootstrap of run C. The bootstrap
 is now a kick stopped on the rail, at a slope chosen from the supply
-before the kick, and its rail is judged over a supply ramp from 0.9 to
-1.32 V rather than at the corners' supplies. On the 10-cycle ramp of
-commit 76c12ca the rail stays at or below 1.602 V at slow_cold, 1.560 V at
-sf_cold, 1.464 V at slow_hot, 1.418 V at typical and VDD + 0.2 V at
-fast_hot (Write-wordline rail need and its control, section 3). The plot
+before the kick, with a second kick below a low-supply level, and its
+rail is judged over a supply ramp from 0.9 to 1.32 V rather than at the
+corners' supplies. On the 100-cycle ramp of commit ae2218f the rail stays
+at or below 1.607 V at slow_cold, 1.563 V at sf_cold, 1.470 V at
+slow_hot, 1.423 V at typical and 1.320 V at fast_hot, and the second kick
+of commit 3b20ff2 lifts it to 1.511 to 1.568 V below 0.93 V at slow_cold
+(Write-wordline rail need and its control, sections 3.2 and 3.4). At the
+crossing ss_cold_fast_passives the rail reaches 1.697 V at 1.32 V, over
+the ceiling, and this stays open (same note, section 3.5). The plot
 generator doc/plots/rail_supply.py (``make datasheet-plots``) draws the
 rail of each write of the 100-cycle ramp against its supply at the five
 corners.
@@ -361,6 +368,12 @@ extracted slice. Every one of the 60 samples wrote, held and read both
 values (0 errors, run C). The samples now run at ngspice's default relative
 tolerance (1e-3), which halves their time, and at that tolerance all 60
 again gave 0 errors, with a sense margin of at least 406 mV (run V).
+With the write-wordline rail stopped on the rail, 7 of the 30 slow_cold
+samples failed the write of 1 at 0.9 V (CI of commit 886b795). With the
+second kick of commit 3b20ff2 every one of the 60 samples again gives 0
+errors (column bench, ``signoff sim signoff/illum.toml column --corner
+slow_cold`` and ``slow_hot`` with 30 samples), with a sense margin of at
+least 399 mV at slow_cold and 424 mV at slow_hot.
 
 7 Drawn slice
 -------------

@@ -343,8 +343,10 @@ the commit that brings this table, whose spec run judges the rows named.
        the stop detector is disabled once K nears VDD. The write of 1 was
        checked at 0.9 V.
      - ramp bench at every corner; write bench at 0.9 V
-     - met on the 10-cycle ramp; write of 1 in 7.36, 7.46 and 4.34 ns at
-       slow_cold, slow_hot and sf_cold (commit 76c12ca)
+     - met on the 100-cycle ramp at the five corners (commit ae2218f);
+       write of 1 at 0.9 V in 5.73, 6.71 and 3.63 ns at slow_cold,
+       slow_hot and sf_cold (commit 3b20ff2); the ceiling is missed at the
+       crossing ss_cold_fast_passives (1.697 V), which is pending
    * - DR-23
      - Five supplies miss the worst rail, and no mismatch run prints it.
      - high
@@ -353,7 +355,9 @@ the commit that brings this table, whose spec run judges the rows named.
        slow_cold.
      - ramp_mismatch_peak and ramp_mismatch_writes
      - judged in CI; on the cut before 76c12ca, 10 of 25 samples exceeded
-       1.65 V by up to 10 mV, which moved the slope decision down
+       1.65 V by up to 10 mV, which moved the slope decision down; the
+       write of 1 on the slow kick misses in some samples after three
+       recorded attempts (rail note, section 3.4) and is pending
    * - DR-24
      - The supply detector has no hysteresis, so the kick driver could
        crowbar near its threshold.

@@ -73,7 +73,9 @@ ss_hot_fast_passives         4.15        0.93        1.445      1.398        0
 ff_hot_slow_passives         0.91        0.28        1.574      1.307        0
 ===========================  ==========  ==========  =========  ===========  =======
 
-The rail stays under 1.65 V at every crossing. At ff, 0.9 V and 125 C the
+These write figures are of the two-kick bootstrap of commit d55cac2,
+whose rail stays under 1.65 V at every crossing at the crossing's own
+supply. At ff, 0.9 V and 125 C the
 supply detector's threshold lies below 0.9 V, so only the small capacitor
 kicks and the rail rises by 0.16 V; the write of 1 still takes 2.44 ns,
 because the fast NMOS at 125 C need less overdrive. The slowest write of 1,
@@ -129,12 +131,35 @@ ff_hot_slow_passives         0        606       1.96      0.93      0.651   600
 fast_hot (row corner)        0        631       1.91      0.91      0.651   600
 ===========================  =======  ========  ========  ========  ======  =======
 
-5 Result
+5 Supply ramp
+-------------
+
+The bootstrap is now a kick stopped on the rail, and its rail is judged
+over a supply ramp from 0.9 to 1.32 V. The 100-cycle ramp bench was run
+at ss_cold_fast_passives, ss_hot_fast_passives, fs_cold_low and
+ff_hot_slow_passives (``signoff sim crossings/crossings.toml ramp
+--corner CORNER --samples 0``) on commit ae2218f; the figures and their
+cause are in the design note on the write-wordline rail, section 3.5. The
+rail reaches 1.697 V at ss_cold_fast_passives and 1.648 V at
+ss_hot_fast_passives, both at 1.32 V, and one write of 1 at 1.304 V
+fails at fs_cold_low, where the kick ends at once and leaves the rail at
+VDD. The ceiling is therefore not held at ss_cold_fast_passives, which
+stays open with the rail control. The crossings fs_hot_high, ff_hot_low,
+ss_cold_high and sf_hot were not run on the ramp; ss_cold_high is
+slow_cold at another supply, which the ramp covers.
+
+6 Result
 --------
 
-No block stops working and no row is missed at any crossing: every read
+At the crossings' own supplies, with the two-kick bootstrap of commit
+d55cac2, no block stops working and no row is missed: every read
 returns its value, every write completes with the rail under 1.65 V, and
-the keeper holds. No crossing is added to CI, because each figure stays
-inside the margins of the row corners that CI runs, except the write of 1
-at ss, 0.9 V and -40 C with best-case passives (5.99 ns against 5.70 ns
-at slow_cold), which still leaves 2 ns to the write row.
+the keeper holds. Over the supply ramp the stopped kick misses the
+ceiling at ss_cold_fast_passives and one write at fs_cold_low
+(section 5); both stand in signoff/pending under the key
+crossing_ramp. No crossing is added to CI. The figures at the crossings'
+own supplies stay inside the margins of the row corners that CI runs,
+except the write of 1 at ss, 0.9 V and -40 C with best-case passives
+(5.99 ns against 5.70 ns at slow_cold), which still leaves 2 ns to the
+write row. The ramp misses at two crossings are listed rather than made
+rows, because they are known misses of the present cell.

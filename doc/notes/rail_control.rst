@@ -235,8 +235,9 @@ because the ramp rows do not name them.
 3.1 Design
 ~~~~~~~~~~
 
-One kick capacitor (15.5 x 15.5 um) lifts VB, and a detector on VB ends
-the kick once the rail passes the stop level. The kick is large enough to
+One kick capacitor (16.5 x 16.5 um) lifts VB, and a detector on VB ends
+the kick once the rail passes the stop level. Below a low-supply level a
+second, smaller capacitor kicks late in the main kick (section 3.4). The kick is large enough to
 write a 1 at 0.9 V, where the rail never reaches the stop level. From
 about 1.0 V up the stop ends it. Two things keep the stop close to its
 level. The kick slope is chosen before the kick starts, and a slow kick
@@ -272,7 +273,10 @@ The table below gives the devices that set the figures.
 ==========  ====================  ==========================================
 Device      Size                  Sets
 ==========  ====================  ==========================================
-XC1         cap_cmim 15.5x15.5    Kick, rail about 1.41 V at 0.9 V slow_cold
+XC1         cap_cmim 16.5x16.5    Kick, rail about 1.44 V at 0.9 V slow_cold
+XC2         cap_cmim 9.0x9.0      Second kick, rail 1.51 V at 0.9 V slow_cold
+XLT, XLB    rppd 0.5/63.5, 56.5   Low-supply level, 0.92 V static at slow_cold
+XN3A, XN7A  nmos 2.0/0.13         Kick start, about 1 ns after DWL passes 60%
 XDD         nmos 1.0/1.0          Stop level and its temperature change
 XDRB, XDR   rppd 0.5/36, 0.5/78   Stop level, 1.40 to 1.50 V static at slow
 XDN, XDP    nmos 2/0.25, rhigh    Stop comparator threshold
@@ -316,6 +320,29 @@ ramp_mismatch_writes), and the CI run of the commit that brings this note
 prints them. On the cut before 76c12ca, whose slope detector handed over
 near 1.04 V, 10 of 25 samples exceeded 1.65 V by up to 10 mV at 1.044 V,
 and the hand-over spread by about 15 mV over the samples (build r35).
+
+On the cell of attempt 1 (section 3.4, commit ae2218f) the 100-cycle ramp
+(``signoff sim signoff/illum.toml ramp --corner CORNER --samples 0``,
+builds n100sc and n100) gave the peaks below, in volts, with no failed
+write at any corner. The fast kick's highest rail is the last one before
+the hand-over.
+
+=========  ==============  ==============  ============
+Corner     Rail peak       Fast kick's     Hand-over
+                           highest rail
+=========  ==============  ==============  ============
+slow_cold  1.607 (0.998)   1.607 (0.998)   1.00 V
+sf_cold    1.563 (1.32)    1.514 (0.943)   0.945 V
+slow_hot   1.470 (1.245)   \-              no step seen
+typical    1.423 (1.220)   \-              no step seen
+fast_hot   1.320 (1.32)    1.211 (1.002)   1.05 V
+=========  ==============  ==============  ============
+
+The supply of each peak is in brackets. "No step seen" means that the
+rail rises smoothly from 0.9 V, with no hand-over in the range. Attempt 3 changes the rail only
+below the low-supply level, which lies under 0.9 V at every corner but
+slow_cold (0.92 V static), so these figures stand for the committed cell
+from 0.94 V up; its own 100-cycle ramps are rows of the spec run.
 
 The write bench at 0.9 V gave the write times below on commit 76c12ca.
 
@@ -376,13 +403,141 @@ that followed. The figures are from 10-cycle ramps at slow_cold.
                                                wider PMOS and a 15.5 um capacitor.
 ==  =========================================  =========================================
 
+3.4 Margin at the hand-over and over mismatch
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The CI run of commit 886b795, the cell of commit 76c12ca, missed three rows
+at slow_cold:
+
+- ramp_writes: two writes of 1, at 0.993 and 1.002 V on the 100-cycle
+  ramp, the first two after the hand-over to the slow kick (rails 1.443
+  and 1.460 V). On a 4-cycle ramp from 0.985 to 1.005 V (build r1) Q of
+  the write at 0.996 V reached 90% 8.1 ns after DWL passed half VDD: D3
+  fell 1.6 ns after that point, through D1, KN and D3, whose 0.3 to
+  0.6 um devices drive the 12 um kick switches, and the slow kick reached
+  1.40 V 4.9 ns after D3 fell.
+- mismatch_function: 7 of 30 samples failed the write of 1 at 0.9 V,
+  where the rail reached 1.41 V.
+- ramp_mismatch_writes: 5 of 30 samples (9, 15, 25, 27 and 30) failed 7
+  writes of 1, all slow kicks from 0.99 to 1.10 V.
+
+The cause of the last two is the spread of the cell's need. In copies of
+the failing column decks with a larger XC1 (builds s21 and s27, on the
+cut of attempt 1), samples 21 and 27 failed at 1.471 and 1.473 V and
+wrote at 1.493 and 1.496 V, so they need about 1.48 to 1.49 V at 0.9 V
+against 1.36 V at the nominal sample. A full kick of that ratio, 1.65 x
+VDD, reaches the ceiling at 1.0 V, where the slow kick must not yet take
+over, so no single kick ratio serves both ends. Three attempts followed.
+
+==  =======================================  =======================================
+#   Change                                   Result
+==  =======================================  =======================================
+1   Wider NMOS in D1 (0.6 um), D3 and K1B    D3 falls 0.37 ns sooner (build r3).
+    (2.0 um), XP2 1.2/0.25 um, and XC1       Without the wider D1, Q reached 90% 7.7
+    16.5 um (commit ae2218f).                ns after DWL passed half VDD (build
+                                             r2). The slope detector then has less
+                                             time to settle and hands over near 1.00
+                                             V instead of 0.99 V (build r5).
+                                             100-cycle ramps: no failed write at the
+                                             five corners. Mismatch: 2 of 30 fail at
+                                             0.9 V (samples 21, 27, build mc1); 2 of
+                                             30 fail on the ramp (sample 25 at 1.006
+                                             V, rail 1.487 V; sample 27 at 1.006,
+                                             1.056 and 1.100 V, rails 1.474, 1.505
+                                             and 1.524 V, build rm1).
+2   A second capacitor (9.75 um) joined      At 0.9 V the rail is 1.507 V and no
+    the kick below a low-supply detector     mismatch sample fails (build mc2, first
+    (rppd divider against an NMOS            cut). Not kept: the detector is sampled
+    comparator), sampled at the kick start   with the slope choice at the kick
+    like the slope choice (not committed).   start, about 2.3 ns after it is
+                                             enabled, and settles only with some
+                                             overdrive, so the second kick ran up to
+                                             0.98 V against a static trip of 0.95 V
+                                             (peak 1.629 V, build r8). The first cut
+                                             also loaded VDDD and drooped it by
+                                             0.1 V, which kept the second kick on to
+                                             1.02 V (1.667 V, build r7).
+3   The second capacitor (9.0 um) kicks      Static trip 0.92 V at slow_cold, 0.94 V
+    late in the main kick: KD falls once K   at ss_cold_fast_passives. On a 16-cycle
+    passes about two thirds of VDD, samples  ramp from 0.90 to 1.02 V the second
+    the detector and starts the second       kick ends between 0.932 and 0.939 V at
+    kick, which STOP and the comparator's    slow_cold (1.568 V before, 1.507 V
+    output also hold off. The detector and   after, peak 1.608 V at 0.999 V, build
+    its header hang from VDD, and its header r12) and between 0.954 and 0.962 V at
+    has its own buffer (commit 3b20ff2).     ss_cold_fast_passives (1.554 V, build
+                                             r12x). Write of 1 at 0.9 V: 5.73 ns at
+                                             1.508 V (slow_cold), 6.71 ns (slow_hot),
+                                             3.63 ns (sf_cold). Mismatch at 0.9 V:
+                                             0 of 30 fail at slow_cold (build mc3)
+                                             and 0 of 30 at slow_hot (build mc3h).
+                                             Ramp mismatch: 1 of 30 samples fails
+                                             (sample 27 at 1.006 and 1.056 V, rails
+                                             1.479 and 1.515 V), and the highest
+                                             rail is 1.627 V at 1.006 V, where some
+                                             samples still kick fast (build rm3).
+                                             Leakage row 9.80 nA per bit at
+                                             fast_hot, of which about 56 nA (0.22
+                                             nA per bit) is the off-current of the
+                                             6 um header XLH.
+==  =======================================  =======================================
+
+Attempts 1 and 3 are the cell. The write of 1 over mismatch on the ramp
+from 1.0 to 1.1 V, where the slow kick serves, is not met: the slow kick
+reaches 1.47 to 1.52 V there, and the worst samples need more. A faster
+slow kick would raise the rail at 1.32 V, which is 1.603 V at slow_cold
+and higher at the fast-passives crossings (section 3.5). Over 30 samples
+the cell's need spreads by about 0.13 V at 0.9 V; its write of 1 runs
+through minimum-width devices (N1, N2, P1 and P2 are 0.15 um wide), and
+which of them dominates was not analysed.
+
+The builds named here are runs of ``signoff sim`` outside the project
+tree; their decks are the project's benches, and their folders were not
+kept.
+
+3.5 Ramp at the crossings
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The 100-cycle ramp was run at four crossings with ``signoff sim
+crossings/crossings.toml ramp --corner CORNER --samples 0`` on the cell of
+attempt 1 (build x100). Attempt 3 adds only the second kick, below
+0.96 V at these corners, so the figures from 0.96 V up stand for the
+committed cell; below it, the 16-cycle ramp of attempt 3 at
+ss_cold_fast_passives (build r12x) gave 1.465 to 1.554 V with no failed
+write.
+
+=====================  ===========  ==================  ====================
+Crossing               Rail peak    Where               Failed writes
+=====================  ===========  ==================  ====================
+ss_cold_fast_passives  1.697 V      1.32 V              0
+ss_hot_fast_passives   1.648 V      1.32 V              0
+fs_cold_low            1.396 V      1.23 V              1, at 1.304 V
+ff_hot_slow_passives   1.320 V      1.32 V (VDD)        0
+=====================  ===========  ==================  ====================
+
+ss_cold_fast_passives exceeds the 1.65 V ceiling from about 1.20 V up, and
+its fast kick runs on to about 1.06 V (1.658 V at 1.052 V). Both
+comparators of the stop and of the slope choice have rhigh loads, which
+span 1020 to 1700 ohm/sq over the passives corners: with the lower load
+the stop comparator trips at a higher input, and the stop level rises by
+about 0.08 V on a static sweep, while the supply detector trips later.
+At fs_cold_low the stop level lies near VDD from about 1.29 V up, the kick
+ends at once, and one write of 1 at 1.304 V with the rail at VDD + 3 mV does
+not complete, while those at 1.296 and 1.313 V do. The low-supply
+comparator, whose load is rppd (234 to 286 ohm/sq), moves its static trip
+by only 28 mV between the two passives corners; the same load for the stop
+and slope comparators is the next change, and it was not made or
+simulated in this work.
+
 4 Choice
 --------
 
 Scheme B is the cell. It holds the rail under 1.65 V at the five
-corners on the 10-cycle ramp with no failed write, it writes a 1 within
-8 ns at 0.9 V at the slow corners, and it adds 0.12 nA per bit at
-fast_hot. Scheme A sizes the kick before it starts, which removes the
+corners on the 100-cycle ramp with no failed write, it writes a 1 within
+8 ns at 0.9 V at the slow corners and in every mismatch sample there, and
+it adds 0.51 nA per bit at fast_hot against the two-kick cell (leakage
+row 9.80 nA per bit). It does not yet hold the ceiling at the crossing
+ss_cold_fast_passives, nor write every mismatch sample on the slow kick
+(section 3.4 and 3.5). Scheme A sizes the kick before it starts, which removes the
 race with the comparator, but its seven thresholds must each fall in a
 window 58 to 101 mV wide at slow_cold and were placed by settling rather
 than by a static trip, and its decode glitch took one write to 1.695 V.

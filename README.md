@@ -52,9 +52,11 @@ ends on a half-scale replica of the write path from the write window to a
 write bitline, so the read wordline and the output latch open only after
 any write bitline of the cycle has moved. The write driver drives its
 bitline only inside the write window and leaves it floating outside. In a
-write cycle the write wordline rail (VB) is kicked above VDD by two MIM
-capacitors, of which a supply detector joins the larger only at low supply,
-so the rail stays under 1.65 V at every corner. The write window closes only
+write cycle the write wordline rail (VB) is kicked above VDD by a MIM
+capacitor, and a detector on VB stops the kick at a fixed rail level. A
+supply detector slows the kick above about 1.0 V, and below about 0.93 V a
+second, smaller capacitor adds to it, so the rail stays under 1.65 V from
+0.9 to 1.32 V at the five corners. The write window closes only
 after a dummy write wordline has fallen below 10% of VDD. The output latch
 is open while ACK and RE are both high, so DOUT holds the last read through
 cycles without a read.
@@ -75,6 +77,7 @@ extracted slice, "Sch." one from schematics alone. The runs are these:
 | M | `signoff sim signoff/illum.toml write --corner CORNER --at vdd=V` at commit d55cac2 |
 | M | `signoff sim signoff/illum.toml model --corner typical` with the model and its bench as committed in 1833d74, on commit 7112a70 |
 | B | `signoff sim signoff/illum.toml bist` and `bist_flow` with the controller and its flow as committed in de31192, on commit 8b99052 |
+| R | `signoff sim signoff/illum.toml ramp`, `write`, `leakage` and `column` at the corners named, and `signoff sim crossings/crossings.toml ramp` at the crossings, on commits ae2218f and 3b20ff2; each figure names its commit, and the builds are named in the design note on the write-wordline rail, sections 3.2 to 3.5 |
 | X | `signoff sim signoff/illum.toml read --corner slow_cold,slow_hot --schematic` on a scratch copy of commit e8cb970 whose decks name the slice's nets hierarchically, as its schematic does (the committed decks name them as extraction flattens them); the slice's schematic carries no wire load over its four rows, which its extraction holds |
 
 The first table holds the specification's rows and the project's own, with
@@ -85,19 +88,19 @@ the corner at which each figure is worst.
 | Function, typical | 0 bits | 0 of 94 checks | typical | A | Ext. | met |
 | Function, every corner | 0 bits | 0 at every corner | all five | A | Ext. | met |
 | Read access, worst of three reads | at most 8 ns | 3.74 ns (3.61 at slow_hot) | slow_cold | A | Ext. | met |
-| Write, WWL to Q within 10% | at most 8 ns | 5.70 ns (4.37 at slow_hot) | slow_cold | A | Ext. | met |
+| Write, WWL to Q within 10% | at most 8 ns | 6.71 ns (5.73 at slow_cold), write bench, commit 3b20ff2 | slow_hot | R | Ext. | met |
 | Strike upsets, 50 fC | 0 flips | 9 of 32 | every corner | A | Sch. | pending |
 | Strike recovery | at most 20 ns | never (5000 ns window) | every corner | A | Sch. | pending |
-| Mismatch, 30 samples each | 0 bits | 0 in all 60 samples | slow_cold, slow_hot | A | Ext. | met |
+| Mismatch, 30 samples each | 0 bits | 0 in all 60 samples, column bench, commit 3b20ff2 | slow_cold, slow_hot | R | Ext. | met |
 | Keeper, DOUT changes | 0 edges | 0 | fast_hot | K | Ext. | met |
 | Keeper, RBL above trip | at least 100 mV | 631 mV | fast_hot | K | Ext. | met |
-| Leakage per bit | at most 10 nA | 9.29 nA (one 1 among fifteen 0s) | fast_hot | A | Sch. | met |
+| Leakage per bit | at most 10 nA | 9.80 nA, leakage bench, commit 3b20ff2 | fast_hot | R | Sch. | met |
 | Read energy, 16 bits | at most 2 pJ | 1.81 pJ | typical | A | Ext. | met |
 | Critical charge ratio (stretch) | at least 2 | 4.64 | fast_hot | A | Sch. | met |
 | Function at 0.8 V (stretch) | 0 bits | 47 | slow_cold | A | Ext. | missed |
 | Held DOUT after RE low (project) | 0 bits | 0 | every corner | A | Ext. | met |
-| Rail peak over the supply ramp, 0.9 to 1.32 V (project) | at most 1.65 V | 1.602 V on the 10-cycle ramp, commit 76c12ca; 100 cycles judged in CI | slow_cold | ramp | Ext. | met on 10 cycles |
-| Failed writes over the supply ramp (project) | 0 | 0 on the 10-cycle ramp, commit 76c12ca | every corner | ramp | Ext. | met on 10 cycles |
+| Rail peak over the supply ramp, 0.9 to 1.32 V (project) | at most 1.65 V | 1.607 V on the 100-cycle ramp, commit ae2218f; 1.697 V at the crossing ss_cold_fast_passives | slow_cold | R | Ext. | met at the five corners; crossing pending |
+| Failed writes over the supply ramp (project) | 0 | 0 on the 100-cycle ramp at the five corners, commit ae2218f; 1 at the crossing fs_cold_low | every corner | R | Ext. | met at the five corners; crossing pending |
 | Rail peak over 30 mismatch samples, 0.95 to 1.10 V (project) | at most 1.65 V | judged in CI | slow_cold | ramp | Ext. | in CI |
 | Failed writes over 30 mismatch samples (project) | 0 | judged in CI | slow_cold | ramp | Ext. | in CI |
 | Read access at sf_cold (project) | at most 8 ns | 2.91 ns | sf_cold | A | Ext. | met |
