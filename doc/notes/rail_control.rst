@@ -344,6 +344,14 @@ below the low-supply level, which lies under 0.9 V at every corner but
 slow_cold (0.92 V static), so these figures stand for the committed cell
 from 0.94 V up; its own 100-cycle ramps are rows of the spec run.
 
+The 100-cycle ramps of the committed cell run longer than those of
+attempt 1. In a clean-clone CI run of commit 2fd936f, whose ramp bench
+had a 20-minute budget, all five stopped unfinished, so rail_peak and
+ramp_writes gave no value there; the budget is now 60 minutes. The same
+run judged the other rows of this note: write_time 5.73 and 6.71 ns,
+leakage 9.80 nA per bit, mismatch_function 0 of 60, ramp_mismatch_peak
+1.627 V and ramp_mismatch_writes 2 writes in sample 27.
+
 The write bench at 0.9 V gave the write times below on commit 76c12ca.
 
 ==========  ==========  ===========
