@@ -270,16 +270,19 @@ These rail figures are of the two-kick bootstrap of run C. The bootstrap
 is now a kick stopped on the rail, at a slope chosen from the supply
 before the kick, with a second kick below a low-supply level, and its
 rail is judged over a supply ramp from 0.9 to 1.32 V rather than at the
-corners' supplies. On the 100-cycle ramp of commit ae2218f the rail stays
-at or below 1.607 V at slow_cold, 1.563 V at sf_cold, 1.470 V at
-slow_hot, 1.423 V at typical and 1.320 V at fast_hot, and the second kick
-of commit 3b20ff2 lifts it to 1.511 to 1.568 V below 0.93 V at slow_cold
-(Write-wordline rail need and its control, sections 3.2 and 3.4). At the
-crossing ss_cold_fast_passives the rail reaches 1.697 V at 1.32 V, over
-the ceiling, and this stays open (same note, section 3.5). The plot
-generator doc/plots/rail_supply.py (``make datasheet-plots``) draws the
-rail of each write of the 100-cycle ramp against its supply at the five
-corners.
+corners' supplies. On the 100-cycle ramp of the committed cell (run from
+commit 2fd936f with its ramp bench's time budget raised, as committed in
+516a131) the rail stays at or below 1.613 V at slow_cold, 1.567 V at
+sf_cold, 1.477 V at slow_hot, 1.429 V at typical and 1.320 V at fast_hot,
+with no failed write. Below about 0.93 V at slow_cold the second kick
+lifts it to 1.50 to 1.56 V (Write-wordline rail need and its control,
+sections 3.2 and 3.4). At the crossing ss_cold_fast_passives the rail
+reaches 1.697 V at 1.32 V, over the ceiling, and this stays open (same
+note, section 3.5). The figure, made by doc/plots/rail_supply.py from
+that run, gives the rail of each write of the ramp against its supply.
+
+.. image:: plots/rail_supply.png
+   :width: 90%
 
 5 Upset tolerance
 -----------------

@@ -347,7 +347,12 @@ from 0.94 V up; its own 100-cycle ramps are rows of the spec run.
 The 100-cycle ramps of the committed cell run longer than those of
 attempt 1. In a clean-clone CI run of commit 2fd936f, whose ramp bench
 had a 20-minute budget, all five stopped unfinished, so rail_peak and
-ramp_writes gave no value there; the budget is now 60 minutes. The same
+ramp_writes gave no value there; the budget is now 60 minutes. With it,
+the five ramps of the committed cell finished in about 25 minutes on an
+otherwise idle machine (build rail_supply, the run of the datasheet's rail
+figure): peaks 1.613 V at slow_cold (1.002 V), 1.567 V at sf_cold,
+1.477 V at slow_hot, 1.429 V at typical and 1.320 V at fast_hot, with no
+failed write, and 1.562 V at 0.930 V at slow_cold with the second kick. The same
 run judged the other rows of this note: write_time 5.73 and 6.71 ns,
 leakage 9.80 nA per bit, mismatch_function 0 of 60, ramp_mismatch_peak
 1.627 V and ramp_mismatch_writes 2 writes in sample 27.

@@ -77,7 +77,7 @@ extracted slice, "Sch." one from schematics alone. The runs are these:
 | M | `signoff sim signoff/illum.toml write --corner CORNER --at vdd=V` at commit d55cac2 |
 | M | `signoff sim signoff/illum.toml model --corner typical` with the model and its bench as committed in 1833d74, on commit 7112a70 |
 | B | `signoff sim signoff/illum.toml bist` and `bist_flow` with the controller and its flow as committed in de31192, on commit 8b99052 |
-| R | `signoff sim signoff/illum.toml ramp`, `write`, `leakage` and `column` at the corners named, and `signoff sim crossings/crossings.toml ramp` at the crossings, on commits ae2218f and 3b20ff2; each figure names its commit, and the builds are named in the design note on the write-wordline rail, sections 3.2 to 3.5 |
+| R | `signoff sim signoff/illum.toml ramp`, `write`, `leakage` and `column` at the corners named, and `signoff sim crossings/crossings.toml ramp` at the crossings, on commits ae2218f and 3b20ff2, and the 100-cycle ramp of the committed cell (commit 2fd936f with the ramp bench's budget of 516a131); each figure names its commit, and the builds are named in the design note on the write-wordline rail, sections 3.2 to 3.5 |
 | X | `signoff sim signoff/illum.toml read --corner slow_cold,slow_hot --schematic` on a scratch copy of commit e8cb970 whose decks name the slice's nets hierarchically, as its schematic does (the committed decks name them as extraction flattens them); the slice's schematic carries no wire load over its four rows, which its extraction holds |
 
 The first table holds the specification's rows and the project's own, with
@@ -99,8 +99,8 @@ the corner at which each figure is worst.
 | Critical charge ratio (stretch) | at least 2 | 4.64 | fast_hot | A | Sch. | met |
 | Function at 0.8 V (stretch) | 0 bits | 47 | slow_cold | A | Ext. | missed |
 | Held DOUT after RE low (project) | 0 bits | 0 | every corner | A | Ext. | met |
-| Rail peak over the supply ramp, 0.9 to 1.32 V (project) | at most 1.65 V | 1.607 V on the 100-cycle ramp, commit ae2218f; 1.697 V at the crossing ss_cold_fast_passives | slow_cold | R | Ext. | met at the five corners; crossing pending |
-| Failed writes over the supply ramp (project) | 0 | 0 on the 100-cycle ramp at the five corners, commit ae2218f; 1 at the crossing fs_cold_low | every corner | R | Ext. | met at the five corners; crossing pending |
+| Rail peak over the supply ramp, 0.9 to 1.32 V (project) | at most 1.65 V | 1.613 V on the 100-cycle ramp of the committed cell; 1.697 V at the crossing ss_cold_fast_passives (commit ae2218f) | slow_cold | R | Ext. | met at the five corners; crossing pending |
+| Failed writes over the supply ramp (project) | 0 | 0 on the 100-cycle ramp of the committed cell at the five corners; 1 at the crossing fs_cold_low (commit ae2218f) | every corner | R | Ext. | met at the five corners; crossing pending |
 | Rail peak over 30 mismatch samples, 0.95 to 1.10 V (project) | at most 1.65 V | judged in CI | slow_cold | ramp | Ext. | in CI |
 | Failed writes over 30 mismatch samples (project) | 0 | judged in CI | slow_cold | ramp | Ext. | in CI |
 | Read access at sf_cold (project) | at most 8 ns | 2.91 ns | sf_cold | A | Ext. | met |
