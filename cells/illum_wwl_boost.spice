@@ -119,9 +119,9 @@ XAE  SAR   AE    VSS   VSS sg13_lv_nmos w=0.60u l=0.13u as=0.180p ad=0.180p ps=1
 * fixed share of VDD against the NMOS threshold: 0.92 V at slow_cold on a
 * static sweep and 0.93 to 0.94 V in a write, where it has about 3 ns to
 * settle; 0.94 V static at ss_cold_fast_passives and lower at every other
-* corner. It and its comparator hang from VDD
-* through their own header, so their 33 uA do not load VDDD, and LS rests
-* at VSS, so that its latching comparator starts from the low-supply side.
+* corner. It and its comparator hang from VDD through their own header, so
+* their 33 uA do not load VDDD, and LS rests at VSS, so that its latching
+* comparator starts from the low-supply side.
 * XLH leaks about 56 nA at fast_hot in standby.
 XLH  LT    LHB   VDD   VDD sg13_lv_pmos w=6.00u l=0.25u as=1.800p ad=1.800p ps=12.6u pd=12.6u
 * Its header has its own buffer, so WB, which times the other detectors,
@@ -181,8 +181,8 @@ XGP FG GN VDDD VDD sg13_lv_pmos w=1.00u l=0.13u as=0.300p ad=0.300p ps=2.6u pd=2
 XGN  FG    GN    VSS   VSS sg13_lv_nmos w=0.50u l=0.13u as=0.150p ad=0.150p ps=1.6u pd=1.6u
 
 * LX is sampled when KD falls, late in the main kick, so the comparator
-* has had the main kick to settle. LG is low
-* when the supply lies below the low-supply level.
+* has had the main kick to settle. LG is low when the supply lies below
+* the low-supply level.
 XHT  LX    KD    LL    VSS sg13_lv_nmos w=0.30u l=0.13u as=0.090p ad=0.090p ps=1.2u pd=1.2u
 XHU  LX    KE    LL    VDD sg13_lv_pmos w=0.30u l=0.13u as=0.090p ad=0.090p ps=1.2u pd=1.2u
 XHP1 LN    LL    VDDD  VDD sg13_lv_pmos w=0.30u l=0.13u as=0.090p ad=0.090p ps=1.2u pd=1.2u
