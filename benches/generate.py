@@ -282,29 +282,33 @@ def read():
 
 
 # ---------------------------------------------------------------------------
-# write: far cell, 1 over 0, then 0, then an idle cycle
+# write: a drawn cell takes 1 and another 0, each read back
 # ---------------------------------------------------------------------------
 
 def write():
-    """Word 15 is written twice. Its far cell (column 15) takes 1 over 0 and
-    then 0, and its neighbour in column 14 takes 0 over 1 and then 1, so the
-    write of 0 is timed on a cell that held 1 whatever the write of 1 did."""
-    far = macro_cell(FAR, FAR)
-    near = macro_cell(FAR, FAR - 1)
-    first = [b % 2 for b in range(BITS)]
-    second = [1 - d for d in first]
-    sequence = [cycle(), cycle(write=(FAR, first)), cycle(write=(FAR, second)), cycle(),
-                cycle()]
-    out = header("write", "Write time of the far cell",
-                 ["* Write time runs from WWL15 50% to Q within 10% of its final level."])
+    """Word 0 takes 1 over 0 and is read back, then word 1 takes 0 over 1 and
+    is read back. Both are drawn cells of column 15, so each write is timed
+    on the extracted cell, the slowest there is."""
+    one = macro_cell(0, FAR)
+    zero = macro_cell(1, FAR)
+    sequence = [cycle(), cycle(write=(0, [1] * BITS)), cycle(write=(1, [0] * BITS), read=0),
+                cycle(read=1), cycle()]
+    out = header("write", "Write time of a drawn cell",
+                 ["* Write time runs from the write wordline crossing 50% of VDD to Q within",
+                  "* 10% of its final level. Each write must also complete before its",
+                  "* wordline falls through 50% of VDD and read back."])
     out += body(sequence, ramp=False)
     out += [RULE, "* Stored data", RULE]
-    out += [state_ic(word, FAR, 0) for word in range(WORDS)]
-    out += [state_ic(FAR, bit, 1 - first[bit]) for bit in range(BITS - 1)]
+    out += [state_ic(word, FAR, 1 if word == 1 else 0) for word in range(WORDS)]
+    out += [state_ic(FAR, bit, 0) for bit in range(BITS - 1)]
     out.append("")
-    out += control_start(["v(xmacro.wwl15)", f"v({far}q)", f"v({far}qb1)", f"v({far}qb2)",
-                          f"v({far}a)", f"v({far}b)", f"v({near}q)", "v(xmacro.wbl15)",
-                          "v(xmacro.vb)", "v(ref)"], "50p")
+    out += control_start(["v(xmacro.wwl0)", "v(xmacro.wwl1)", f"v({one}q)", f"v({one}qb1)",
+                          f"v({one}qb2)", f"v({one}a)", f"v({one}b)", f"v({zero}q)",
+                          f"v({zero}a)", f"v({zero}b)", "v(xmacro.wbl15)", "v(xmacro.vb)",
+                          "v(dout15)", "v(clk)", "v(ref)"], "50p")
+    out += ["let errors = 0", "let checks = 0"]
+    out += level_checks([(2, "dout15", 1, "read word 0 after its write of 1"),
+                         (3, "dout15", 0, "read word 1 after its write of 0")], "DOUT15")
     out += ["let half = 0.5 * supply",
             f"let t_first = {at(1, 0)}",
             f"let t_second = {at(2, 0)}",
@@ -314,10 +318,10 @@ def write():
             "let window = 0.75 * period",
             "let rise_t = period",
             "let fall_t = period",
-            f"meas tran rise_t trig v(xmacro.wwl15) val=$&half td=$&t_first rise=1"
-            f" targ v({far}q) val=$&high td=$&t_first rise=1",
-            f"meas tran fall_t trig v(xmacro.wwl15) val=$&half td=$&t_first rise=1"
-            f" targ v({near}q) val=$&low td=$&t_first fall=1",
+            f"meas tran rise_t trig v(xmacro.wwl0) val=$&half td=$&t_first rise=1"
+            f" targ v({one}q) val=$&high td=$&t_first rise=1",
+            f"meas tran fall_t trig v(xmacro.wwl1) val=$&half td=$&t_second rise=1"
+            f" targ v({zero}q) val=$&low td=$&t_second fall=1",
             "if rise_t > window",
             "  let rise_t = period",
             "end",
@@ -329,12 +333,29 @@ def write():
             "let write_ns = write1_ns",
             "if write0_ns > write_ns",
             "  let write_ns = write0_ns",
-            "end",
-            "let peak_b = 0",
-            f"meas tran peak_b max v({far}b) from=$&t_first to=$&t_second",
+            "end"]
+    # Each write must reach Q within 10% of its final level while its
+    # wordline is still above 50% of VDD. A wordline that never falls, or a
+    # Q that never gets there, leaves a negative margin.
+    for name, wordline, node, edge, level, number in (("write1", "xmacro.wwl0", f"{one}q", "rise",
+                                                       "high", 1),
+                                                      ("write0", "xmacro.wwl1", f"{zero}q", "fall",
+                                                       "low", 2)):
+        out += [f"let t_open = {at(number, 0)}",
+                f"let t_fall = {at(number, FALL)}",
+                f"let t_off = t_open",
+                f"meas tran t_off when v({wordline})=$&half td=$&t_fall fall=1",
+                f"let t_done = t_open + 2 * period",
+                f"meas tran t_done when v({node})=$&{level} td=$&t_open {edge}=1",
+                f"let {name}_margin = (t_off - t_done) * 1e9",
+                f"let miss = {name}_margin lt 0",
+                "let errors = errors + miss",
+                f"echo \"{name}_margin_ns = $&{name}_margin\""]
+    out += ["let peak_b = 0",
+            f"meas tran peak_b max v({one}b) from=$&t_first to=$&t_second",
             "let qb_fall = window",
-            f"meas tran qb_fall trig v({far}qb1) val=$&high td=$&t_first fall=1"
-            f" targ v({far}qb1) val=$&low td=$&t_first fall=1",
+            f"meas tran qb_fall trig v({one}qb1) val=$&high td=$&t_first fall=1"
+            f" targ v({one}qb1) val=$&low td=$&t_first fall=1",
             "let qb_fall_ns = qb_fall * 1e9",
             # The bootstrapped rail is the highest gate voltage in the macro.
             "let vb_peak = 0",
@@ -342,14 +363,14 @@ def write():
             # A write of 1 that never reaches mid-rail reads the rail at the
             # end of its cycle.
             "let t_q50 = t_second",
-            f"meas tran t_q50 when v({far}q)=$&half td=$&t_first rise=1",
+            f"meas tran t_q50 when v({one}q)=$&half td=$&t_first rise=1",
             "let vb_at_q50 = 0",
             "meas tran vb_at_q50 find v(xmacro.vb) at=$&t_q50"]
-    # Released after its write of 0, the far cell must keep 0 through the idle
+    # Released after its write of 0, word 1 must keep 0 through the next
     # cycle with A and B low (the write bitline returns only after WWL falls).
-    out += sample("q_idle", f"{far}q", 3, 0.9)
-    out += sample("a_idle", f"{far}a", 3, 0.9)
-    out += sample("b_idle", f"{far}b", 3, 0.9)
+    out += sample("q_idle", f"{zero}q", 3, 0.9)
+    out += sample("a_idle", f"{zero}a", 3, 0.9)
+    out += sample("b_idle", f"{zero}b", 3, 0.9)
     out += ["let release_errors = (q_idle gt low) + (b_idle gt low) + (a_idle gt half)",
             "echo \"write1_ns = $&write1_ns\"",
             "echo \"write0_ns = $&write0_ns\"",
@@ -360,6 +381,7 @@ def write():
             "echo \"release_a_v = $&a_idle\"",
             "echo \"release_b_v = $&b_idle\"",
             "echo \"release_errors = $&release_errors\"",
+            "echo \"write_misses = $&errors\"",
             "echo \"write_ns = $&write_ns\""]
     finish(out, HERE / "write.sp")
 
@@ -403,23 +425,23 @@ def energy():
 
 
 # ---------------------------------------------------------------------------
-# column: write, hold and read both values, for the mismatch run
+# column: write, hold and read both values in a drawn cell, for the mismatch run
 # ---------------------------------------------------------------------------
 
 def column():
-    """The far cell writes 1, holds through an idle cycle and reads it while
-    the other 15 cells of its column store 0, then does the same for 0. The
-    read of 0 against 15 stored 1s is the read bench's case. The margin is the sense output's distance from mid-rail as the latch
-    closes, the smaller over both reads."""
+    """Word 0 of column 15, a drawn cell, writes 1, holds through an idle
+    cycle and reads it while the other 15 cells of its column store 0, then
+    does the same for 0. The margin is the sense output's distance from
+    mid-rail as the latch closes, the smaller over both reads."""
     ones = [1] * BITS
     zeros = [0] * BITS
     sequence = [cycle(),
-                cycle(write=(FAR, ones)), cycle(), cycle(read=FAR),
-                cycle(write=(FAR, zeros)), cycle(), cycle(read=FAR), cycle()]
-    far = macro_cell(FAR, FAR)
+                cycle(write=(0, ones)), cycle(), cycle(read=0),
+                cycle(write=(0, zeros)), cycle(), cycle(read=0), cycle()]
+    far = macro_cell(0, FAR)
     so = SENSE_OUTPUT
-    out = header("column", "Write, hold and read of the far cell",
-                 ["* Rows 0 to 14 of column 15 store 0, so 15 read devices leak on RBL15."])
+    out = header("column", "Write, hold and read of a drawn cell",
+                 ["* Rows 1 to 15 of column 15 store 0, so 15 read devices leak on RBL15."])
     out += body(sequence, ramp=False)
     out += [RULE, "* Stored data", RULE]
     out += [state_ic(word, FAR, 0) for word in range(WORDS)]

@@ -4,8 +4,8 @@
 # ---------------------------------------------------------------------------
 """Write benches/ramp.sp.
 
-The supply rises slowly from ramp_from to ramp_to while the far cell of
-column 15 takes alternating writes of 1 and 0, so every supply of the
+The supply rises slowly from ramp_from to ramp_to while word 0 of column
+15, a drawn cell, takes alternating writes of 1 and 0, so every supply of the
 range is visited by a write within a few millivolts.
 """
 
@@ -16,12 +16,12 @@ from stimulus import EDGE_PS, DOUT_LOAD_FF, FALL, RISE, RULE, SOURCE_OHM, period
 HERE = Path(__file__).resolve().parent
 
 ROW = "xrow.xpath."
-FAR_CELL = ROW + "xcolumn15.xcell15."
+DRAWN_CELL = ROW + "xcolumn15.xslice.xcell0_"
 RAIL = "xrow.vb"
-WORDLINE = ROW + "wwl15"
+WORDLINE = ROW + "wwl0"
 
 # A write completes when Q is within 10% of VDD of its written level by
-# 8 ns after WWL15 crosses half of VDD, and still there at the end of the
+# 8 ns after WWL0 crosses half of VDD, and still there at the end of the
 # cycle.
 WRITE_LIMIT_NS = 8.0
 
@@ -69,9 +69,9 @@ def deck():
            " {2*period})",
            "bdin din_src 0 v=v(din_shape)*v(vdd)",
            f"rdin din_src din {SOURCE_OHM}",
-           "* Every cycle writes word 15.",
+           "* Every cycle writes word 0.",
            f"rwe vdd we {SOURCE_OHM}",
-           *(f"rwa{bit} vdd wa{bit} {SOURCE_OHM}" for bit in range(4)),
+           *(f"rwa{bit} 0 wa{bit} {SOURCE_OHM}" for bit in range(4)),
            "",
            RULE, "* Write row", RULE,
            "xrow clk wa0 wa1 wa2 wa3 we din dout vdd 0 illum_write_row",
@@ -80,7 +80,7 @@ def deck():
            RULE, "* Run and checks", RULE,
            ".tran 200p {stop} 0 25p",
            ".control",
-           f"save v(vdd) v({RAIL}) v({WORDLINE}) v({FAR_CELL}q) v(per) v(begin) v(count)",
+           f"save v(vdd) v({RAIL}) v({WORDLINE}) v({DRAWN_CELL}q) v(per) v(begin) v(count)",
            "run",
            "let period = v(per)[0]",
            "let start = v(begin)[0]",
@@ -88,7 +88,7 @@ def deck():
            "let stop = start + writes * period",
            # Levels are taken as shares of the supply, which moves.
            f"let wordline = v({WORDLINE}) / (v(vdd) + 1e-6)",
-           f"let cell = v({FAR_CELL}q) / (v(vdd) + 1e-6)",
+           f"let cell = v({DRAWN_CELL}q) / (v(vdd) + 1e-6)",
            "let vb_peak = 0",
            f"meas tran vb_peak max v({RAIL}) from=$&start to=$&stop",
            "let failed = 0",
