@@ -102,12 +102,10 @@ def step_pwl(level, at_ns):
 # Cycles
 # ---------------------------------------------------------------------------
 # Clock period by supply, the datasheet's cycle table. Each entry holds from
-# the previous supply up to, not including, its own. The top step is longer
-# again because the write of 1 on today's rail completes late from 1.25 V
-# at the cold corners, and the read bench reads that word back.
-PERIOD_STEPS = ((1.05, 20.0),
-                (1.15, 14.0),
-                (1.25, 10.0))
+# the previous supply up to, not including, its own. Below 1.15 V the write
+# of 1 into a drawn cell at slow_cold needs the 10 ns high phase, because the
+# slow kick takes about 2 ns to reach the stop level.
+PERIOD_STEPS = ((1.15, 20.0),)
 PERIOD_TOP_NS = 14.0
 
 

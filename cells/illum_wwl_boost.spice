@@ -8,10 +8,11 @@
 * level. A supply detector, sampled before the kick, gives the fast kick
 * below about 1.0 V at slow_cold and a slope-limited kick above it, so the
 * stop comes late by little. The stop is latched for the rest of the cycle
-* and cleared when the kick ends. Below about 0.93 V at slow_cold a second,
-* smaller capacitor kicks late in the main kick, unless the rail has
-* already passed the stop level, because the cell needs about 1.49 V at
-* 0.9 V in its worst mismatch samples.
+* and cleared when the kick ends. Where VDD already lies above the stop
+* level the kick is withheld and the rail held at VDD. Below about 0.93 V
+* at slow_cold a second, smaller capacitor kicks late in the main kick,
+* unless the rail has already passed the stop level, because the cell
+* needs about 1.49 V at 0.9 V in its worst mismatch samples.
 * Junctions are as = ad = W x 0.3 um and ps = pd = 2 x (W + 0.3 um).
 
 .subckt illum_wwl_boost CK DWL WE VB VDD VSS
@@ -26,6 +27,16 @@
 XPR  VDD   RG    VB    VB  sg13_lv_pmos w=2.00u l=0.13u as=0.600p ad=0.600p ps=4.6u pd=4.6u
 XRS  KN    VDD   RG    VSS sg13_lv_nmos w=0.30u l=0.13u as=0.090p ad=0.090p ps=1.2u pd=1.2u
 XRK  RG    D3    VB    VB  sg13_lv_pmos w=0.15u l=0.50u as=0.045p ad=0.045p ps=0.9u pd=0.9u
+* Where VDD already lies above the stop level, DO has fallen before the
+* kick starts, and the kick is withheld. DO is sampled as the kick starts,
+* and in that case XRA holds XPR on for the cycle, because a rail left
+* floating gives the rising wordline its charge and sags about 0.1 V
+* below VDD, too low for a write of 1 at 1.25 V. XRA outdrives XRS.
+XWT  DO    D3    SD    VSS sg13_lv_nmos w=0.30u l=0.13u as=0.090p ad=0.090p ps=1.2u pd=1.2u
+XWU  DO    KN    SD    VDD sg13_lv_pmos w=0.30u l=0.13u as=0.090p ad=0.090p ps=1.2u pd=1.2u
+XWP  CW    SD    VDDD  VDD sg13_lv_pmos w=0.30u l=0.13u as=0.090p ad=0.090p ps=1.2u pd=1.2u
+XWN  CW    SD    VSS   VSS sg13_lv_nmos w=0.15u l=0.13u as=0.045p ad=0.045p ps=0.9u pd=0.9u
+XRA  RG    CW    VSS   VSS sg13_lv_nmos w=1.00u l=0.13u as=0.300p ad=0.300p ps=2.6u pd=2.6u
 
 * ---------------------------------------------------------------------------
 * Kick timing
@@ -206,15 +217,17 @@ XTN  STOP  STB   VSS   VSS sg13_lv_nmos w=0.30u l=0.13u as=0.090p ad=0.090p ps=1
 * ---------------------------------------------------------------------------
 * Kick driver
 * ---------------------------------------------------------------------------
-* XP4S and XP4 are off in standby. Below the first level K rises through
-* XKRF; above it through the current source XPC alone, at about a third of
-* the slope, so the stop comparator's delay adds little to the rail. The
+* XP4S and XP4 are off in standby. Below the supply detector's level K
+* rises through XPF; above it through XKRS alone, at a fraction of the
+* slope, so the stop comparator's delay adds little to the rail. The
 * stop switches sit next to K, so that no stored charge follows the stop.
 * K floats at the stop and holds the rail.
 XP4S KS    D3    VDD   VDD sg13_lv_pmos w=12.0u l=0.25u as=3.600p ad=3.600p ps=24.6u pd=24.6u
 XP4  KR    K1B   KS    VDD sg13_lv_pmos w=12.0u l=0.13u as=3.600p ad=3.600p ps=24.6u pd=24.6u
 XPF  KJ    FG    KR    VDD sg13_lv_pmos w=8.00u l=0.13u as=2.400p ad=2.400p ps=16.6u pd=16.6u
-XKRS KR    KJ    VSS rppd w=1.0u l=28u
+* 24 um lets the slow kick reach the stop level in about 2 ns at 1.15 V
+* and slow_cold, and keeps the rail at 1.32 V under 1.65 V.
+XKRS KR    KJ    VSS rppd w=1.0u l=24u
 XP4T KU    DOB   KJ    VDD sg13_lv_pmos w=8.00u l=0.13u as=2.400p ad=2.400p ps=16.6u pd=16.6u
 XP4U K     STOP  KU    VDD sg13_lv_pmos w=8.00u l=0.13u as=2.400p ad=2.400p ps=16.6u pd=16.6u
 XN4  K     K1B   VSS   VSS sg13_lv_nmos w=2.00u l=0.13u as=0.600p ad=0.600p ps=4.6u pd=4.6u

@@ -255,7 +255,7 @@ def edge_time(name, node, level, number, edge, fraction=0.0):
 
 
 # ---------------------------------------------------------------------------
-# Periphery: decode, latch, write, release and read energy
+# Periphery: decode, latch, release and read energy
 # ---------------------------------------------------------------------------
 
 def periphery_netlist(macro_text):
@@ -282,13 +282,11 @@ PERIPHERY_CYCLES = [cycle(re=1, ra=FAR, wa=FAR, din=0xFFFF),
 READ_CYCLE, ENERGY_CYCLE, WRITE_CYCLE = 0, 1, 2
 
 PERIPHERY_NAMES = ("decode_ns", "latch_ns", "lat_rise_ns", "precharge_v", "read_pj",
-                   "write_ns", "release_rwl_ns", "release_lat_ns", "release_wwl_ns",
-                   "release_wen_ns")
+                   "release_rwl_ns", "release_lat_ns", "release_wwl_ns", "release_wen_ns")
 
 
 def periphery_deck(header, netlist, subckt_text, vdd):
-    written = macro_cell(FAR, FAR)
-    out = banner("periphery.sp", "Decode, latch, write and read energy")
+    out = banner("periphery.sp", "Decode, latch, release and read energy")
     out += includes(header, netlist, COLUMN_NETLIST)
     out += [subckt_text, ""]
     out += timing_lines(len(PERIPHERY_CYCLES), vdd)
@@ -300,8 +298,7 @@ def periphery_deck(header, netlist, subckt_text, vdd):
 
     stop = START_NS + len(PERIPHERY_CYCLES) * period_ns(vdd)
     out += control_head(["v(clk)", "v(xmacro.rwl15)", "v(xmacro.lat)", "v(xmacro.wwl15)",
-                         "v(xmacro.wen)", "v(xmacro.rbl0)", f"v({written}q)", "vsup#branch",
-                         "v(ref)"], stop, vdd)
+                         "v(xmacro.wen)", "v(xmacro.rbl0)", "vsup#branch", "v(ref)"], stop, vdd)
     out += [f"let lat_low = {LAT_LOW} * supply",
             f"let lat_high = {LAT_HIGH} * supply"]
 
@@ -333,11 +330,6 @@ def periphery_deck(header, netlist, subckt_text, vdd):
     out += edge_time("t_e1", "clk", "half", ENERGY_CYCLE + 1, "rise")
     out += measure("charge", "integ vsup#branch from=$&t_e0 to=$&t_e1")
     out += report("read_pj", "-charge * supply * 1e12")
-
-    # Write of 1 into the far cell of word 15, CLK to Q within 10%
-    out += edge_time("t_wclk", "clk", "half", WRITE_CYCLE, "rise")
-    out += edge_time("t_q", f"{written}q", "high", WRITE_CYCLE, "rise")
-    out += report("write_ns", "(t_q - t_wclk) * 1e9")
 
     # Release after the falling edge of a write
     out += edge_time("t_wfall", "clk", "half", WRITE_CYCLE, "fall", 0.5)
@@ -589,6 +581,35 @@ def leakage_deck(header, netlist):
 
 
 # ---------------------------------------------------------------------------
+# Write of 1 into word 0 of column 15, a drawn cell of the extracted slice
+# ---------------------------------------------------------------------------
+
+DRAWN_WORD = 0
+WRITE_CYCLES = [cycle(), cycle(we=1, wa=DRAWN_WORD, din=0xFFFF), cycle()]
+
+
+def write_deck(header, netlist, vdd):
+    """CLK to Q within 10% of VDD for a write of 1 over 0. A drawn cell
+    writes more slowly than a schematic one, so the model takes its time."""
+    written = macro_cell(DRAWN_WORD, FAR)
+    out = banner("write.sp", "Write of 1 into a drawn cell")
+    out += includes(header, netlist, COLUMN_NETLIST, MACRO_NETLIST)
+    out += timing_lines(len(WRITE_CYCLES), vdd)
+    out += pin_sources(WRITE_CYCLES)
+    out += [""] + macro_instance()
+    out += [cell_ic(macro_cell(word, FAR), 0) for word in range(WORDS)]
+    out += [cell_ic(macro_cell(FAR, bit), 0) for bit in range(BITS - 1)]
+    out += [""]
+    stop = START_NS + len(WRITE_CYCLES) * period_ns(vdd)
+    out += control_head(["v(clk)", f"v({written}q)", "v(ref)"], stop, vdd)
+    out += edge_time("t_wclk", "clk", "half", 1, "rise")
+    out += edge_time("t_q", f"{written}q", "high", 1, "rise")
+    out += report("write_ns", "(t_q - t_wclk) * 1e9")
+    out += [".endc", ".end", ""]
+    return "\n".join(out)
+
+
+# ---------------------------------------------------------------------------
 # Transistor read access of the macro, extracted slice in column 15
 # ---------------------------------------------------------------------------
 
@@ -759,7 +780,7 @@ class Result:
     notes: dict
 
 
-def derive(periphery, decoders, trip, cell_rows, column, sense, leakage):
+def derive(periphery, decoders, trip, cell_rows, column, sense, leakage, write):
     """Model parameters from the block measurements."""
     release = max(periphery[name] for name in
                   ("release_rwl_ns", "release_lat_ns", "release_wwl_ns", "release_wen_ns"))
@@ -773,7 +794,7 @@ def derive(periphery, decoders, trip, cell_rows, column, sense, leakage):
                                              periphery["precharge_v"]) * 1e6,
         "T_SENSE_FALL_NS": sense["sense_fall_ns"],
         "T_LATCH_RISE_NS": sense["latch_rise_ns"],
-        "T_WRITE_NS":      periphery["write_ns"],
+        "T_WRITE_NS":      write["write_ns"],
         "LEAK_BIT_NA":     (leakage["zero_na"] + leakage["one_na"]) / 2 + leakage["column_na"] / WORDS,
         "E_READ_PJ":       periphery["read_pj"],
         "T_SETUP_NS":      max(decoders[name] for name in DECODER_NAMES),
@@ -840,7 +861,8 @@ def run(environment, log=sys.stderr):
                  sense_deck(header, netlist, vdd, periphery["precharge_v"], trip["trip_v"], wave,
                             periphery["lat_rise_ns"]),
                  ("latch_rise_ns", "sense_fall_ns"))
-    parameters = derive(periphery, decoders, trip, cell_rows, column, sense, leakage)
+    write = step("write.sp", write_deck(header, netlist, vdd), ("write_ns",))
+    parameters = derive(periphery, decoders, trip, cell_rows, column, sense, leakage, write)
     check_parameters(parameters, vdd)
 
     model = run_icarus(workdir, parameters, vdd)

@@ -488,7 +488,7 @@ def bitcell(sizes=CELL_SIZES):
     for column in ("qb1", "q_left", "q_right"):
         vbar(cell, "metal1", xs[column], y_n, y_p, TRACK)
     wire(cell, "metal1", (xs["qb1"], y_gate), (qb1_contact, y_gate))
-    wire(cell, "metal1", (xs["qb2"], y_n), (xs["qb2"], y_gate))
+    wire(cell, "metal1", (xs["qb2"], y_n), (xs["qb2"], y_word))
     wire(cell, "metal1", (qb2_contact, y_gate), (g5_contact, y_gate))
     hbar(cell, "metal1", y_q, xs["q_left"], xs["q_right"], TRACK)
 
@@ -496,20 +496,24 @@ def bitcell(sizes=CELL_SIZES):
     wire(cell, "metal1", (xs["a"], y_bridge), (xs["ab"], y_bridge), (xs["ab"], y_p))
     wire(cell, "metal1", (gap, low), (xs["ab"], low), (xs["ab"], y_n))
 
-    # Metal2: QB2 and A straps
-    for y in (y_n, y_p):
+    # Metal2: QB2 and A straps. QB2 rises in Metal1 as far as the Q bar
+    # allows, so its strap runs beside A's for half the cell only.
+    for y in (y_word, y_p):
         via1(cell, xs["qb2"], y)
-    vbar(cell, "metal2", xs["qb2"], y_n, y_p, METAL_WIDTH)
+    vbar(cell, "metal2", xs["qb2"], y_word, y_p, METAL_WIDTH)
     for y in (y_n, y_bridge):
         via1(cell, xs["a"], y)
     vbar(cell, "metal2", xs["a"], y_n, y_bridge, METAL_WIDTH)
 
-    # Wordlines
-    hbar(cell, "metal1", y_word, xs["supply_right"], xs["wbl"], TRACK)
-    via1(cell, xs["supply_right"], y_word, along="v")
-    vbar(cell, "metal2", xs["supply_right"], y_word - WORD_PAD // 2, y_word + WORD_PAD // 2,
-         METAL_WIDTH)
-    via2(cell, xs["supply_right"], y_word)
+    # Wordlines. The write wordline drops to its gate bar from the right,
+    # between the shield and Q, because a drop on the left ran its Metal1
+    # beside QB2 and across the QB2 and A straps, and lifted QB2 above VDD
+    # in a write of 1.
+    word_drop = snap((xs["ab"] + xs["q_right"]) / 2)
+    hbar(cell, "metal1", y_word, xs["wbl"], word_drop, TRACK)
+    via1(cell, word_drop, y_word, along="v")
+    vbar(cell, "metal2", word_drop, y_word - WORD_PAD // 2, y_word + WORD_PAD // 2, METAL_WIDTH)
+    via2(cell, word_drop, y_word)
     hbar(cell, "metal3", y_word, 0, width, METAL_WIDTH)
 
     # The RWL landing sits between the shield and RBL.

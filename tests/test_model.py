@@ -90,6 +90,13 @@ def test_check_output_fails_on_ngspice_complaints_only():
             model.check_output(f"x = 1\n{line}\n", "x")
 
 
+def test_write_is_timed_on_a_drawn_cell():
+    deck = model.write_deck("h.spice", "c.spice", 1.2)
+    assert "meas tran t_q when v(xmacro.xcolumn15.xslice.xcell0_q)=$&high" in deck
+    assert "let t_q = 1e+99" in deck
+    assert "when v(xmacro.xcolumn15.xcell15.q)" not in deck
+
+
 def test_every_measure_starts_from_the_sentinel():
     deck = model.periphery_deck("h.spice", "c.spice", ".subckt model_periphery\n.ends", 1.2)
     lines = deck.splitlines()
@@ -215,15 +222,17 @@ def test_figure_lines_name_the_worse_edge():
 
 def test_derive_takes_the_latest_release_and_slowest_predecode():
     periphery = {"decode_ns": 2.4, "latch_ns": 2.5, "lat_rise_ns": 0.3, "precharge_v": 1.25,
-                 "read_pj": 1.7, "write_ns": 2.9, "release_rwl_ns": 0.9,
+                 "read_pj": 1.7, "release_rwl_ns": 0.9,
                  "release_lat_ns": 1.0, "release_wwl_ns": 0.8, "release_wen_ns": 1.4}
     decoders = {name: 0.3 for name in model.DECODER_NAMES}
     decoders[model.DECODER_NAMES[-1]] = 0.65
     leakage = {"zero_na": 0.15, "one_na": 0.05, "column_na": 1.6}
     parameters = model.derive(periphery, decoders, {"trip_v": 0.6}, sweep(lambda v: 40e-6),
                               {"c_rbl_ff": 20.0},
-                              {"sense_fall_ns": 1.0, "latch_rise_ns": 0.8}, leakage)
+                              {"sense_fall_ns": 1.0, "latch_rise_ns": 0.8}, leakage,
+                              {"write_ns": 4.1})
     assert parameters["T_HOLD_NS"] == 1.4
+    assert parameters["T_WRITE_NS"] == 4.1
     assert parameters["T_SETUP_NS"] == 0.65
     assert parameters["LEAK_BIT_NA"] == pytest.approx(0.2)
     assert parameters["I_READ_UA"] == pytest.approx(40.0)
@@ -265,7 +274,7 @@ def test_sense_deck_times_the_fall_from_the_trip():
     assert "meas tran t_trip when v(rbl)=0.619 fall=1" in text
     assert "meas tran t_fall when v(dout)=$&half fall=1" in text
     assert "meas tran t_rise when v(dout)=$&half rise=1" in text
-    assert "+ 3.5n 1.25 3.7n 0.6 4n 0.06" in text
+    assert "+ 4.5n 1.25 4.7n 0.6 5n 0.06" in text
     assert "vlat  lat 0 pwl(0 0 1n 0 1.5n {vdd})" in text
 
 
