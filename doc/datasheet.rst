@@ -109,8 +109,10 @@ A write starts at the rising edge without waiting for the pulse. The write
 wordline of WA rises on a rail (VB) that a MIM capacitor kicks above VDD.
 A detector on VB stops the kick at a fixed rail level, a supply detector
 slows the kick above about 1.0 V so that the stop comes late by little,
-and below about 0.93 V a second, smaller capacitor adds to the kick. The
-rail stays under 1.65 V from 0.9 to 1.32 V at the five corners. The write
+and below about 0.93 V a second, smaller capacitor adds to the kick.
+Where VDD already lies above the stop level, the kick is withheld and the
+rail is held at VDD. The rail stays under 1.65 V from 0.9 to 1.32 V at the
+five corners. The write
 driver drives WBL only
 inside the write window, and the window closes only after a dummy write
 wordline at the far end has fallen below 10% of VDD. That release, after
@@ -130,35 +132,34 @@ the next.
 ==============  ==========  ==========
 Supply (V)      Cycle (ns)  High (ns)
 ==============  ==========  ==========
-0.90 to 1.05    20          10
-1.05 to 1.15    14          7
-1.15 to 1.25    10          5
-1.25 to 1.32    14          7
+0.90 to 1.15    20          10
+1.15 to 1.32    14          7
 ==============  ==========  ==========
 
 The next table gives the least high phase and the least cycle at each
-supply, the worst of slow_cold, slow_hot and sf_cold, over the reads of the
-read bench and its write of 1 that is read back. Every stated high phase is
-at least 1.2 times the least one of its step. The top step is set by the
-write of 1 on the present rail, and the read path alone would allow 10 ns
-there. The figures and the cases where the write of 1 does not complete are
+supply, the worst of slow_cold, slow_hot and sf_cold. The reads are those
+of the read bench at commit ba6bfb2. The write is the write of 1 into
+word 0, a drawn cell, which must
+reach Q within 10% of VDD before its wordline falls; its least high phase
+is the stated high phase less the time left between Q and the wordline's
+fall (run D). Every stated high phase is at least 1.2 times the least one
+of its step. The write of 1 sets both steps. The figures of the reads are
 recorded in the design note on the read cycle over the supply range.
 
-======  ==========  ==========
-Supply  Least high  Least
-(V)     phase (ns)  cycle (ns)
-======  ==========  ==========
-0.90    7.70        15.4
-0.95    6.41        12.8
-1.00    6.62        13.2
-1.05    5.03        10.1
-1.10    4.52        9.0
-1.15    4.11        8.2
-1.20    3.77        7.5
-1.25    4.45        8.9
-1.30    5.60        11.2
-1.32    4.37        8.7
-======  ==========  ==========
+======  ==========  ==========  ==========  ==========
+Supply  Least high  Least high  Least high  Least
+(V)     phase,      phase,      phase (ns)  cycle (ns)
+        reads (ns)  write (ns)
+======  ==========  ==========  ==========  ==========
+0.90    7.70        8.07        8.07        16.1
+1.00    5.64        6.04        6.04        12.1
+1.05    5.03        6.74        6.74        13.5
+1.10    4.52        5.95        5.95        11.9
+1.15    4.11        5.15        5.15        10.3
+1.20    3.77        4.49        4.49        9.0
+1.25    3.48        5.22        5.22        10.4
+1.32    3.14        3.59        3.59        7.2
+======  ==========  ==========  ==========  ==========
 
 3.2 Timing
 ~~~~~~~~~~
@@ -168,8 +169,8 @@ The benches run the stated cycle of their supply and load each DOUT with
 timing at each corner. Read access runs from the far read wordline crossing
 50% to DOUT crossing 50%, and for a read of 1 from the later of the
 wordline and the latch opening. Clock to DOUT runs from CLK crossing 50%.
-The write time runs from the write wordline crossing 50% to Q within 10% of
-its final level.
+The write time runs from the write wordline crossing 50% of VDD to Q within
+10% of its final level.
 
 =========  =====  =====  =================  ========  ======  ========  ========
 Corner     Setup  Hold   CLK to DOUT,       CLK to    Read    Write     Write
@@ -177,16 +178,17 @@ Corner     Setup  Hold   CLK to DOUT,       CLK to    Read    Write     Write
                                             read of   (ns)    (ns)      (ns)
                                             1 (ns)
 =========  =====  =====  =================  ========  ======  ========  ========
-typical    0.62   1.47   3.79 (3.87)        3.21      1.41    1.94      0.35
-slow_cold  1.20   3.95   10.14 (10.27)      8.45      3.74    5.70      1.06
-slow_hot   1.37   3.68   9.48 (9.64)        7.87      3.61    4.37      0.96
-fast_hot   0.58   1.17   2.95 (3.02)        2.54      1.10    0.86      0.30
-sf_cold    0.95   2.97   7.85 (7.95)        6.51      2.91    3.63      0.80
+typical    0.62   1.47   3.79 (3.87)        3.21      1.41    2.63      0.60
+slow_cold  1.20   3.95   10.14 (10.27)      8.45      3.74    6.06      1.77
+slow_hot   1.37   3.68   9.48 (9.64)        7.87      3.61    7.46      1.67
+fast_hot   0.58   1.17   2.95 (3.02)        2.54      1.10    1.05      0.51
+sf_cold    0.95   2.97   7.85 (7.95)        6.51      2.91    4.53      1.35
 =========  =====  =====  =================  ========  ======  ========  ========
 
-Setup and hold come from the model bench (run M), the read columns from the
-read bench (run R) and the write columns from the write bench (run W), all
-with the extracted slice in column 15. The clock to DOUT of a read of 0 is
+Setup and hold come from the model bench (run M) and the read columns from
+the read bench (run R), with the extracted slice in column 15. The write
+columns come from the write bench (run D) and are of word 0 (write of 1)
+and word 1 (write of 0), drawn cells of the extracted slice. The clock to DOUT of a read of 0 is
 given alone and, in parentheses, while a 1 is written into another row of
 the same column, which is the slower case. Read access is the worst of the
 three reads of the read bench, as the read-access row judges it (at most
@@ -211,8 +213,9 @@ slow_hot   0.95         2.36        6.03 (6.17)          5.02
 =========  ===========  ==========  ===================  ===================
 
 The figure shows the read of 0 after a read of 1 and the read of 1 after a
-read of 0 at slow_cold (run P), and the write of 1 at sf_cold, where the
-bootstrapped rail lifts the write wordline above VDD.
+read of 0 at slow_cold (run P), and the write of 1 into word 0 at sf_cold
+(doc/plots/write_sf_cold.py on commit 835872f, the case of run D), where
+the bootstrapped rail lifts the write wordline above VDD.
 
 .. image:: plots/read_slow_cold.png
    :width: 90%
@@ -270,13 +273,13 @@ These rail figures are of the two-kick bootstrap of run C. The bootstrap
 is now a kick stopped on the rail, at a slope chosen from the supply
 before the kick, with a second kick below a low-supply level, and its
 rail is judged over a supply ramp from 0.9 to 1.32 V rather than at the
-corners' supplies. On the 100-cycle ramp of the committed cell (run from
-commit 2fd936f with its ramp bench's time budget raised, as committed in
-516a131) the rail stays at or below 1.613 V at slow_cold, 1.567 V at
-sf_cold, 1.477 V at slow_hot, 1.429 V at typical and 1.320 V at fast_hot,
-with no failed write. Below about 0.93 V at slow_cold the second kick
-lifts it to 1.50 to 1.56 V (Write-wordline rail need and its control,
-sections 3.2 and 3.4). At the crossing ss_cold_fast_passives the rail
+corners' supplies. On the 100-cycle ramp of the committed cell, writing
+word 0, a drawn cell (run D), the rail stays at or below 1.629 V at
+slow_cold, 1.587 V at sf_cold, 1.499 V at slow_hot, 1.449 V at typical and
+1.320 V at fast_hot, with no failed write. Where the kick is withheld, the
+rail follows VDD. Below about 0.93 V at slow_cold the second kick lifts it
+to 1.50 to 1.56 V (Write-wordline rail need and its control, sections 3.2
+and 3.4). At the crossing ss_cold_fast_passives the rail
 reaches 1.697 V at 1.32 V, over the ceiling, and this stays open (same
 note, section 3.5). The figure, made by doc/plots/rail_supply.py from
 that run, gives the rail of each write of the ramp against its supply.
@@ -364,19 +367,19 @@ off, and Q flips.
 6 Mismatch
 ----------
 
-The mismatch run writes, holds and reads both values in the far cell of
-column 15 (the column bench), with the other 15 cells of the column storing
-0. It runs 30 fixed-seed samples at slow_cold and 30 at slow_hot, on the
-extracted slice. Every one of the 60 samples wrote, held and read both
-values (0 errors, run C). The samples now run at ngspice's default relative
-tolerance (1e-3), which halves their time, and at that tolerance all 60
-again gave 0 errors, with a sense margin of at least 406 mV (run V).
-With the write-wordline rail stopped on the rail, 7 of the 30 slow_cold
-samples failed the write of 1 at 0.9 V (CI of commit 886b795). With the
-second kick of commit 3b20ff2 every one of the 60 samples again gives 0
-errors (column bench, ``signoff sim signoff/illum.toml column --corner
-slow_cold`` and ``slow_hot`` with 30 samples), with a sense margin of at
-least 399 mV at slow_cold and 424 mV at slow_hot.
+The mismatch run writes, holds and reads both values in word 0 of column
+15, a drawn cell (the column bench), with the other 15 cells of the column
+storing 0. It runs 30 fixed-seed samples at slow_cold and 30 at slow_hot,
+on the extracted slice, at ngspice's default relative tolerance (1e-3),
+which halves their time. All 60 samples write, hold and read both values,
+with a sense margin of at least 401 mV at slow_cold and 425 mV at slow_hot
+(run D).
+
+The supply ramp from 0.95 to 1.10 V at slow_cold, where the kick slope is
+chosen, runs over 30 samples as well. Its rail stays at or below 1.627 V,
+and 5 samples miss a write of 1 into word 0 by the 8 ns of the write-time
+row just above the hand-over to the slow kick (1.006 V, and in one sample
+also 1.056 V), which stays open (run D).
 
 7 Drawn slice
 -------------
@@ -632,8 +635,15 @@ C      the clean-clone CI run of commit 7112a70 (``.ci/run`` with an empty
 R      ``signoff sim signoff/illum.toml read --corner CORNER`` at commit
        8b99052, at the five corners and at slow_cold and slow_hot with
        ``--at vdd=1.08``
-W      ``signoff sim signoff/illum.toml write --corner CORNER`` at commit
-       8b99052, at the five corners
+D      ``signoff sim signoff/illum.toml write --corner
+       slow_cold,slow_hot,typical,sf_cold,fast_hot --at
+       vdd=0.9,1.0,1.05,1.1,1.15,1.2,1.25,1.32 -j 3`` and ``signoff sim
+       signoff/illum.toml ramp --corner
+       slow_cold,slow_hot,typical,fast_hot,sf_cold --samples 0 -j 5`` at
+       commit 835872f, with the mismatch runs ``column --corner
+       slow_cold,slow_hot --samples 30`` and ``ramp --corner slow_cold
+       --samples 30 --at ramp_from=0.95 --at ramp_to=1.10 --at cycles=6``;
+       all write word 0 of column 15, a drawn cell
 U      ``signoff sim signoff/illum.toml strike --corner typical`` at commit
        8b99052
 E      ``signoff sim signoff/illum.toml leakage energy`` at the five corners
@@ -644,9 +654,6 @@ M      ``signoff sim signoff/illum.toml model --corner CORNER`` with the
 B      ``signoff sim signoff/illum.toml bist`` and ``bist_flow`` with the
        controller, its benches and the flow as committed in de31192, on
        commit 8b99052 and the model
-V      ``signoff sim signoff/illum.toml column -j 8``, 30 samples at each of
-       slow_cold and slow_hot, on commit bd517fa with the column deck at the
-       default relative tolerance
 P      the plot generators in doc/plots (``make datasheet-plots``) at commit
        8b99052
 =====  ======================================================================

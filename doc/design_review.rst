@@ -55,7 +55,7 @@ the first cut's results.
        lengths of N1, N2, N6 and N7 from the threshold sweep. The bootstrap
        fallback is not built yet.
      - threshold sweep (``make vth``), write bench at slow_cold and sf_cold
-     - met: the write of 1 takes 5.70 ns at slow_cold, 4.37 ns at slow_hot and 3.63 ns at sf_cold, with the rail at most 1.56 V at every corner (write bench); function_corners has 0 errors at every corner
+     - met: the write of 1 into word 0, a drawn cell, takes 6.06 ns at slow_cold, 7.46 ns at slow_hot and 4.53 ns at sf_cold at 0.9 V (write bench, commit 835872f); function_corners has 0 errors at every corner
    * - DR-4
      - With 225 cells as capacitors, a supply current divided by 256
        under-reads leakage by about six times, and a drawn slice would leave
@@ -288,6 +288,11 @@ was done and where it stands.
        coupling of all sixteen, and every read-access row uses the full
        column.
      - built: column 15 holds the extracted slice of rows 0 to 3 and twelve transistor cells with their estimated wire and coupling, and the neighbouring-column coupling stays for all sixteen; every read row runs on it
+   * - 5
+     - A write of 1 into a drawn cell failed at slow_cold, 1.05 and 1.15 V.
+     - Benches write a drawn cell at each supply's cycle; wordline
+       rerouted, faster slow kick, withheld kick holds VB, cycle 20/14 ns.
+     - met: 0 of 40 runs, commit 835872f
 
 4 Findings of the supply-range review
 -------------------------------------

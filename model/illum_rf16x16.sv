@@ -3,7 +3,8 @@
 // ---------------------------------------------------------------------------
 // Defaults are the typical figures of the model bench
 // (signoff sim signoff/illum.toml model --corner typical, commit 7112a70
-// with uncommitted work).
+// with uncommitted work), and T_WRITE_NS that of the same bench at commit
+// 835872f, a write of 1 into a drawn cell.
 
 `timescale 1ns / 1ps
 
@@ -19,7 +20,7 @@ module illum_rf16x16 #(
     parameter real T_LATCH_RISE_NS = 0.8078,
 
     // Write, standby and energy
-    parameter real T_WRITE_NS      = 2.8981,
+    parameter real T_WRITE_NS      = 3.7376,
     parameter real LEAK_BIT_NA     = 0.1043,
     parameter real E_READ_PJ       = 1.7413,
 

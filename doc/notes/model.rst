@@ -90,8 +90,8 @@ T_LATCH_NS       periphery  CLK to LAT at 50%, same read
 V_PRECHARGE_V    periphery  RBL0 as RWL15 crosses 50% in the second read
 E_READ_PJ        periphery  VDD energy from the rising edge of the second
                             read of word 15 to the next rising edge
-T_WRITE_NS       periphery  CLK to Q of word 15, column 15, within 10% of
-                            VDD, writing 1 over 0
+T_WRITE_NS       write      CLK to Q of word 0, column 15, a drawn cell,
+                            within 10% of VDD, writing 1 over 0
 T_HOLD_NS        periphery  falling CLK at 50% to the last of RWL15, LAT,
                             WWL15 and WEN falling through 10% of VDD
 T_SETUP_NS       decoders   slowest address edge to predecoded line, both
@@ -123,8 +123,9 @@ are, so the clock buffer, both decoders and the boost drive the loads of
 the macro. LEAK_BIT_NA leaves out the shared periphery (clock buffer,
 decoders and boost), which the leakage bench adds over 256 bits.
 
-The transistor reference is the macro netlist with the extracted slice in
-column 15 (access deck). It runs cycles 0 to 3 of the read bench with the
+The write deck is the macro netlist with the extracted slice in column 15,
+because a drawn cell writes more slowly than a schematic one. The
+transistor reference is the same netlist (access deck). It runs cycles 0 to 3 of the read bench with the
 same sources, loads, stored data and cycle: idle, a read of 1 from word 14,
 a read of 0 from word 15 and a read of 1 from word 12. The model runs
 through the same reads in Icarus with the parameters just derived, and its
@@ -161,12 +162,16 @@ V_TRIP_V                      0.619     0.501
 I_READ_UA                     60.31     11.77
 T_SENSE_FALL_NS               1.045     2.760
 T_LATCH_RISE_NS               0.808     2.111
-T_WRITE_NS                    2.898     8.028
+T_WRITE_NS (word 15)          2.898     8.028
 LEAK_BIT_NA                   0.104     0.0027
 E_READ_PJ                     1.741     0.923
 T_SETUP_NS                    0.622     1.199
 T_HOLD_NS                     1.467     3.952
 ============================  ========  =========
+
+T_WRITE_NS is now taken on word 0, a drawn cell. The bench at commit
+835872f gave 3.738 ns at typical, with the other parameters within 1% of
+the table and agreement_pct 9.17; slow_cold was not run there.
 
 The precharge level lies above VDD because the rising read wordline couples
 into the bitline through the read devices of its row. At slow_cold the

@@ -258,8 +258,17 @@ The slope is chosen by a supply detector, VDD less a wide NMOS diode
 across an rppd resistor, with its own comparator. It is enabled with the
 write clock, settles while the rail still sits at VDD, and is sampled when
 the kick starts. Below about 1.0 V at slow_cold the kick runs through the
-fast path alone. Above it a 28 um rppd resistor carries the kick. At
+fast path alone. Above it a 24 um rppd resistor carries the kick. At
 125 C the detector trips lower and the slow kick serves every supply.
+
+Where VDD already lies above the stop level, as at typical and slow_hot
+from about 1.25 V and at fast_hot from about 1.05 V, the stop comparator
+trips before the kick starts and the kick is withheld. Its output is
+sampled as the kick starts, and in that case XRA holds the restore device
+on for the cycle. A rail left floating there gives the rising wordline its
+charge and sags about 0.1 V below VDD, which the write of 1 into a drawn
+cell at 1.25 V does not survive (Write of 1 at the 0.9 V cold corners,
+section 5).
 
 The detector draws from VB only between the start of the kick and the
 stop, or until K is within about 15% of VDD in a cycle that never
@@ -281,7 +290,8 @@ XDD         nmos 1.0/1.0          Stop level and its temperature change
 XDRB, XDR   rppd 0.5/36, 0.5/78   Stop level, 1.40 to 1.50 V static at slow
 XDN, XDP    nmos 2/0.25, rhigh    Stop comparator threshold
 XAD, XAR    nmos 4/0.5, rppd 78   Slope choice near 1.0 V at slow_cold
-XKRS        rppd 1.0/28           Slow kick slope
+XKRS        rppd 1.0/24           Slow kick slope
+XWT..XRA    nmos 1.0/0.13 (XRA)   Restore held on where the kick is withheld
 XHD         pmos 2.0/0.25         Standby current of the detector supply
 ==========  ====================  ==========================================
 
@@ -344,11 +354,11 @@ below the low-supply level, which lies under 0.9 V at every corner but
 slow_cold (0.92 V static), so these figures stand for the committed cell
 from 0.94 V up; its own 100-cycle ramps are rows of the spec run.
 
-The 100-cycle ramps of the committed cell run longer than those of
+The 100-cycle ramps of the cell of commit 3b20ff2 ran longer than those of
 attempt 1. In a clean-clone CI run of commit 2fd936f, whose ramp bench
 had a 20-minute budget, all five stopped unfinished, so rail_peak and
 ramp_writes gave no value there; the budget is now 60 minutes. With it,
-the five ramps of the committed cell finished in about 25 minutes on an
+the five ramps of that cell finished in about 25 minutes on an
 otherwise idle machine (build rail_supply, the run of the datasheet's rail
 figure): peaks 1.613 V at slow_cold (1.002 V), 1.567 V at sf_cold,
 1.477 V at slow_hot, 1.429 V at typical and 1.320 V at fast_hot, with no
@@ -356,6 +366,27 @@ failed write, and 1.562 V at 0.930 V at slow_cold with the second kick. The same
 run judged the other rows of this note: write_time 5.73 and 6.71 ns,
 leakage 9.80 nA per bit, mismatch_function 0 of 60, ramp_mismatch_peak
 1.627 V and ramp_mismatch_writes 2 writes in sample 27.
+
+The ramp bench now writes word 0, a drawn cell. With the slow-kick
+resistor at 24 um and the withheld kick held at VDD (commit 835872f), the
+five 100-cycle ramps (``signoff sim signoff/illum.toml ramp --corner
+slow_cold,slow_hot,typical,fast_hot,sf_cold --samples 0 -j 5``, build
+ramp3) gave the peaks below, with no failed write. At typical the kick is
+withheld from about 1.29 V, and the rail then follows VDD (1.306 V at
+1.300 V) instead of sagging below it.
+
+=========  ==============
+Corner     Rail peak (V)
+=========  ==============
+slow_cold  1.629 (1.32)
+sf_cold    1.587 (1.32)
+slow_hot   1.499 (1.250)
+typical    1.449 (1.220)
+fast_hot   1.320 (1.32)
+=========  ==============
+
+The same ramps with a 20 um resistor (build ramp2) reached 1.653 V at
+slow_cold and 1.32 V, over the ceiling.
 
 The write bench at 0.9 V gave the write times below on commit 76c12ca.
 
@@ -502,6 +533,12 @@ and higher at the fast-passives crossings (section 3.5). Over 30 samples
 the cell's need spreads by about 0.13 V at 0.9 V; its write of 1 runs
 through minimum-width devices (N1, N2, P1 and P2 are 0.15 um wide), and
 which of them dominates was not analysed.
+
+The ramp bench now writes word 0, a drawn cell, and the slow kick runs
+through 24 um (commit 835872f). Over the same 30 samples the rail stays at
+or below 1.627 V, and 5 samples miss a write of 1 by 8 ns, at 1.006 V with
+the rail at 1.49 to 1.50 V and in one sample also at 1.056 V (build rmm3).
+The faster slow kick brings the rail at 1.32 V to 1.629 V at slow_cold.
 
 The builds named here are runs of ``signoff sim`` outside the project
 tree; their decks are the project's benches, and their folders were not

@@ -37,11 +37,16 @@ up to, but not including, the next step's lower supply.
 ==============  ==========  ==========
 Supply (V)      Cycle (ns)  High (ns)
 ==============  ==========  ==========
-0.90 to 1.05    20          10
-1.05 to 1.15    14          7
-1.15 to 1.25    10          5
-1.25 to 1.32    14          7
+0.90 to 1.15    20          10
+1.15 to 1.32    14          7
 ==============  ==========  ==========
+
+Until the write of 1 was timed on a drawn cell, the table had four steps:
+20 ns from 0.90 V, 14 ns from 1.05 V, 10 ns from 1.15 V and 14 ns from
+1.25 V. The figures of sections 3 and 4 were made for that table. Each
+step of the present table is at least as long as the old steps it covers,
+so no read of those sections is cut shorter. The write of 1 into a drawn
+cell set the present steps (section 6).
 
 Each step gives a high phase of at least 1.2 times the least high phase at
 every supply of the step, at slow_cold, slow_hot and sf_cold. The margin
@@ -53,9 +58,10 @@ supply of the step.
 
 A write is counted only where it meets the write-time row (Q within 10%
 within 8 ns of its wordline). A write that misses that row is a failure of
-the rail, which no cycle repairs, and section 6 lists those cases. The top
-step is set by the write of 1 at slow_cold and 1.30 V and at sf_cold and
-1.25 V. The read path alone would allow 10 ns there.
+the rail, which no cycle repairs, and section 6 lists those cases. In the
+four-step table the top step was set by the write of 1 into word 11 at
+slow_cold and 1.30 V and at sf_cold and 1.25 V, and the read path alone
+would allow 10 ns there.
 
 3 Least high phase
 ------------------
@@ -190,3 +196,7 @@ supply range (Illum architecture, section 12.1). The stated cycle must be
 checked again on the rail that comes from that work, and the top step can
 return to 10 ns wherever the write there no longer needs a 7 ns high
 phase.
+
+The write bench now writes word 0, a drawn cell, at the stated cycle of
+each supply (row write_supply), and the least high phase of that write
+set the present table (Write of 1 at the 0.9 V cold corners, section 5).

@@ -3,18 +3,16 @@
 # write_sf_cold.py         Plots a write of 1 at sf_cold
 # ---------------------------------------------------------------------------
 """Rerun the write bench at sf_cold with its nodes written out, and plot the
-write of 1 into word 15 of column 15.
+write of 1 into word 0 of column 15, a drawn cell.
 
 The deck is benches/write.sp with a wrdata line before .endc, run as
 
     signoff sim build/plots/write_sf_cold.toml plot_write --corner sf_cold -j 1
         --out build/plots/write_sf_cold
 
-Column 15 holds the extracted slice, so the write driver and the write
-bitline are extracted; the written cell of row 15 is a schematic cell on
-that bitline. With --reuse the last run is plotted again, unless the bench
-deck is newer. write_sf_cold.png was made by this script at commit
-8b99052, before the plot scripts were committed.
+Column 15 holds the extracted slice, so the written cell, the write driver
+and the write bitline are extracted. With --reuse the last run is plotted
+again, unless the bench deck is newer.
 """
 
 import re
@@ -29,10 +27,11 @@ from waveforms import (ROOT, SCRATCH, PlotError, crossing, deck_copy, fail, figu
 NAME = "write_sf_cold"
 BENCH = "plot_write"
 CORNER = "sf_cold"
-MAY_FAIL = ("rise_t", "fall_t", "qb_fall", "t_q50")
-CELL = "xmacro.xcolumn15.xcell15"
-VECTORS = ("v(xmacro.wwl15)", "v(xmacro.vb)", "v(xmacro.wbl15)", f"v({CELL}.a)", f"v({CELL}.b)",
-           f"v({CELL}.qb1)", f"v({CELL}.qb2)", f"v({CELL}.q)", "v(ref)", "v(per)")
+MAY_FAIL = ("rise_t", "fall_t", "qb_fall", "t_q50", "t_off", "t_done")
+CELL = "xmacro.xcolumn15.xslice.xcell0_"
+WORDLINE = "v(xmacro.wwl0)"
+VECTORS = (WORDLINE, "v(xmacro.vb)", "v(xmacro.wbl15)", f"v({CELL}a)", f"v({CELL}b)",
+           f"v({CELL}qb1)", f"v({CELL}qb2)", f"v({CELL}q)", "v(ref)", "v(per)")
 WRITE_CYCLE = 1
 AGREEMENT_NS = 0.02
 
@@ -57,8 +56,8 @@ def main():
     t_first = float(match.group(1)) * 1e-9 + WRITE_CYCLE * period
 
     # Write time as the bench measures it
-    t_wwl = crossing(time, wave["v(xmacro.wwl15)"], 0.5 * supply, t_first, True)
-    t_q = crossing(time, wave[f"v({CELL}.q)"], 0.9 * supply, t_first, True)
+    t_wwl = crossing(time, wave[WORDLINE], 0.5 * supply, t_first, True)
+    t_q = crossing(time, wave[f"v({CELL}q)"], 0.9 * supply, t_first, True)
     write_ns = (t_q - t_wwl) * 1e9
     bench_write = figure(values, "write1_ns")
     if abs(write_ns - bench_write) > AGREEMENT_NS:
@@ -71,15 +70,15 @@ def main():
 
     # Wordline, rail and bitline
     upper.plot(t_ns, wave["v(xmacro.vb)"][window], label="VB")
-    upper.plot(t_ns, wave["v(xmacro.wwl15)"][window], label="WWL15")
+    upper.plot(t_ns, wave[WORDLINE][window], label="WWL0")
     upper.plot(t_ns, wave["v(xmacro.wbl15)"][window], label="WBL15")
     upper.set_ylabel("V")
     upper.legend(fontsize=7, loc="upper right")
 
     # Cell nodes
     for node, label in (("a", "A"), ("b", "B"), ("qb1", "QB1"), ("qb2", "QB2")):
-        lower.plot(t_ns, wave[f"v({CELL}.{node})"][window], label=label)
-    lower.plot(t_ns, wave[f"v({CELL}.q)"][window], color="k", linewidth=2, label="Q")
+        lower.plot(t_ns, wave[f"v({CELL}{node})"][window], label=label)
+    lower.plot(t_ns, wave[f"v({CELL}q)"][window], color="k", linewidth=2, label="Q")
     lower.axhline(0.9 * supply, color="k", linestyle="--", linewidth=0.6)
     lower.set_ylabel("V")
     lower.set_xlabel("time (ns)")
@@ -92,12 +91,12 @@ def main():
     mark = 0.35 * supply
     upper.annotate("", xy=(t_q * 1e9, mark), xytext=(t_wwl * 1e9, mark),
                    arrowprops={"arrowstyle": "<->", "linewidth": 0.8})
-    upper.text(t_q * 1e9 + 0.2, mark, f"write {bench_write:.2f} ns (WWL15 50% to Q at 90%)",
+    upper.text(t_q * 1e9 + 0.2, mark, f"write {bench_write:.2f} ns (WWL0 50% to Q at 90%)",
                va="center", fontsize=8)
     lower.set_xlim(t_first * 1e9, (t_first + period) * 1e9)
 
-    figure_.suptitle(f"Write of 1 into word 15 at {CORNER}, {supply:.2f} V, "
-                     "extracted slice in column 15", fontsize=10)
+    figure_.suptitle(f"Write of 1 into word 0, a drawn cell, at {CORNER}, {supply:.2f} V",
+                     fontsize=10)
     figure_.tight_layout()
     save_png(figure_, NAME)
 

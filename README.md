@@ -56,10 +56,11 @@ write cycle the write wordline rail (VB) is kicked above VDD by a MIM
 capacitor, and a detector on VB stops the kick at a fixed rail level. A
 supply detector slows the kick above about 1.0 V, and below about 0.93 V a
 second, smaller capacitor adds to it, so the rail stays under 1.65 V from
-0.9 to 1.32 V at the five corners. The write window closes only
-after a dummy write wordline has fallen below 10% of VDD. The output latch
-is open while ACK and RE are both high, so DOUT holds the last read through
-cycles without a read.
+0.9 to 1.32 V at the five corners. Where VDD already lies above the stop
+level, the kick is withheld and the rail is held at VDD. The write window
+closes only after a dummy write wordline has fallen below 10% of VDD. The
+output latch is open while ACK and RE are both high, so DOUT holds the last
+read through cycles without a read.
 
 ## 2 Results
 
@@ -78,6 +79,7 @@ extracted slice, "Sch." one from schematics alone. The runs are these:
 | M | `signoff sim signoff/illum.toml model --corner typical` with the model and its bench as committed in 1833d74, on commit 7112a70 |
 | B | `signoff sim signoff/illum.toml bist` and `bist_flow` with the controller and its flow as committed in de31192, on commit 8b99052 |
 | R | `signoff sim signoff/illum.toml ramp`, `write`, `leakage` and `column` at the corners named, and `signoff sim crossings/crossings.toml ramp` at the crossings, on commits ae2218f and 3b20ff2, and the 100-cycle ramp of the committed cell (commit 2fd936f with the ramp bench's budget of 516a131); each figure names its commit, and the builds are named in the design note on the write-wordline rail, sections 3.2 to 3.5 |
+| D | `signoff sim signoff/illum.toml write --corner slow_cold,slow_hot,typical,sf_cold,fast_hot --at vdd=0.9,1.0,1.05,1.1,1.15,1.2,1.25,1.32 -j 3` and `signoff sim signoff/illum.toml ramp --corner slow_cold,slow_hot,typical,fast_hot,sf_cold --samples 0 -j 5` at commit 835872f, with the mismatch runs `signoff sim signoff/illum.toml column --corner slow_cold,slow_hot --samples 30` and `signoff sim signoff/illum.toml ramp --corner slow_cold --samples 30 --at ramp_from=0.95 --at ramp_to=1.10 --at cycles=6`; all write word 0 of column 15, a drawn cell of the extracted slice |
 | X | `signoff sim signoff/illum.toml read --corner slow_cold,slow_hot --schematic` on a scratch copy of commit e8cb970 whose decks name the slice's nets hierarchically, as its schematic does (the committed decks name them as extraction flattens them); the slice's schematic carries no wire load over its four rows, which its extraction holds |
 
 The first table holds the specification's rows and the project's own, with
@@ -88,10 +90,10 @@ the corner at which each figure is worst.
 | Function, typical | 0 bits | 0 of 94 checks | typical | A | Ext. | met |
 | Function, every corner | 0 bits | 0 at every corner | all five | A | Ext. | met |
 | Read access, worst of three reads | at most 8 ns | 3.74 ns (3.61 at slow_hot) | slow_cold | A | Ext. | met |
-| Write, WWL to Q within 10% | at most 8 ns | 6.71 ns (5.73 at slow_cold), write bench, commit 3b20ff2 | slow_hot | R | Ext. | met |
+| Write, WWL to Q within 10% | at most 8 ns | 7.46 ns (6.06 at slow_cold), word 0, a drawn cell | slow_hot | D | Ext. | met |
 | Strike upsets, 50 fC | 0 flips | 9 of 32 | every corner | A | Sch. | pending |
 | Strike recovery | at most 20 ns | never (5000 ns window) | every corner | A | Sch. | pending |
-| Mismatch, 30 samples each | 0 bits | 0 in all 60 samples, column bench, commit 3b20ff2 | slow_cold, slow_hot | R | Ext. | met |
+| Mismatch, 30 samples each | 0 bits | 0 in all 60 samples, word 0, a drawn cell | slow_cold, slow_hot | D | Ext. | met |
 | Keeper, DOUT changes | 0 edges | 0 | fast_hot | K | Ext. | met |
 | Keeper, RBL above trip | at least 100 mV | 631 mV | fast_hot | K | Ext. | met |
 | Leakage per bit | at most 10 nA | 9.80 nA, leakage bench, commit 3b20ff2 | fast_hot | R | Sch. | met |
@@ -99,10 +101,11 @@ the corner at which each figure is worst.
 | Critical charge ratio (stretch) | at least 2 | 4.64 | fast_hot | A | Sch. | met |
 | Function at 0.8 V (stretch) | 0 bits | 47 | slow_cold | A | Ext. | missed |
 | Held DOUT after RE low (project) | 0 bits | 0 | every corner | A | Ext. | met |
-| Rail peak over the supply ramp, 0.9 to 1.32 V (project) | at most 1.65 V | 1.613 V on the 100-cycle ramp of the committed cell; 1.697 V at the crossing ss_cold_fast_passives (commit ae2218f) | slow_cold | R | Ext. | met at the five corners; crossing pending |
-| Failed writes over the supply ramp (project) | 0 | 0 on the 100-cycle ramp of the committed cell at the five corners; 1 at the crossing fs_cold_low (commit ae2218f) | every corner | R | Ext. | met at the five corners; crossing pending |
-| Rail peak over 30 mismatch samples, 0.95 to 1.10 V (project) | at most 1.65 V | judged in CI | slow_cold | ramp | Ext. | in CI |
-| Failed writes over 30 mismatch samples (project) | 0 | judged in CI | slow_cold | ramp | Ext. | in CI |
+| Writes into drawn cells at the stated cycle, 0.9 to 1.32 V (project) | 0 | 0 in 40 runs | five corners | D | Ext. | met |
+| Rail peak over the supply ramp, 0.9 to 1.32 V (project) | at most 1.65 V | 1.629 V on the 100-cycle ramp of the committed cell; 1.697 V at the crossing ss_cold_fast_passives (commit ae2218f, before the drawn-cell fix) | slow_cold | D, R | Ext. | met at the five corners; crossing pending |
+| Failed writes over the supply ramp (project) | 0 | 0 on the 100-cycle ramp of the committed cell at the five corners; 1 at the crossing fs_cold_low (commit ae2218f, before the drawn-cell fix) | every corner | D, R | Ext. | met at the five corners; crossing pending |
+| Rail peak over 30 mismatch samples, 0.95 to 1.10 V (project) | at most 1.65 V | 1.627 V (sample 22) | slow_cold | D | Ext. | met |
+| Failed writes over 30 mismatch samples (project) | 0 | 6 writes in 5 samples, at 1.006 V and one at 1.056 V | slow_cold | D | Ext. | pending |
 | Read access at sf_cold (project) | at most 8 ns | 2.91 ns | sf_cold | A | Ext. | met |
 | Slice read access (slice configuration) | at most 8 ns | 3.40 ns (3.31 at slow_hot) | slow_cold | S | Ext. | met |
 | Model agreement | at most 15% | 9.22% (read of 0) | typical | M | model against Ext. | met |
@@ -126,9 +129,9 @@ The second table gives figures that no row judges.
 | Slice alone, read of 0 and read of 1 | 3.40, 2.29 ns (3.31, 2.14 at slow_hot) | slow_cold | S | Ext. |
 | Decode, CLK to far-end RWL | 6.44 ns | slow_cold | A | Ext. |
 | Precharge released after CLK | 4.23 ns | slow_cold | A, rerun with nodes saved | Ext. |
-| Write of 0, WWL to Q | 1.06 ns | slow_cold | A | Ext. |
-| Write of 1 at sf_cold | 3.63 ns | sf_cold | A | Ext. |
-| Rail as Q crosses 50% | 1.42 V | sf_cold | A | Ext. |
+| Write of 0, WWL to Q, word 1, a drawn cell | 1.77 ns | slow_cold | D | Ext. |
+| Write of 1 at sf_cold, word 0, a drawn cell | 4.53 ns | sf_cold | D | Ext. |
+| Rail as Q crosses 50% | 1.42 V | sf_cold | D | Ext. |
 | Leakage, stored 0 and stored 1 cells | 7.38 to 7.41 nA, 6.69 to 10.22 nA | fast_hot | A | Sch. |
 | Leakage, column periphery and shared periphery | 12.29 nA over 16, 244.5 nA over 256 | fast_hot | A | Sch. |
 | Sense trip point | 0.651 V | fast_hot | K | Sch. |
