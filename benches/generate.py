@@ -9,9 +9,9 @@ Every deck drives the macro netlist through the sources of stimulus.py.
 
 from pathlib import Path
 
-from stimulus import (BITS, FAR, FALL, RISE, RULE, SLICE_ROWS, WORDS, MACRO_INCLUDES, cell_ic,
-                      deck_header, macro_cell, macro_instance, period_expression, pin_sources,
-                      SENSE_OUTPUT)
+from stimulus import (BITS, DRAWN_WORD, FAR, FALL, RISE, RULE, SLICE_ROWS, WORDS, MACRO_INCLUDES,
+                      cell_ic, deck_header, macro_cell, macro_instance, period_expression,
+                      pin_sources, SENSE_OUTPUT)
 
 RAMP_START_NS = 40.0
 START_NS = 10.0
@@ -289,17 +289,18 @@ def write():
     """Word 0 takes 1 over 0 and is read back, then word 1 takes 0 over 1 and
     is read back. Both are drawn cells of column 15, so each write is timed
     on the extracted cell, the slowest there is."""
-    one = macro_cell(0, FAR)
-    zero = macro_cell(1, FAR)
-    sequence = [cycle(), cycle(write=(0, [1] * BITS)), cycle(write=(1, [0] * BITS), read=0),
-                cycle(read=1), cycle()]
+    first, second = DRAWN_WORD, DRAWN_WORD + 1
+    one = macro_cell(first, FAR)
+    zero = macro_cell(second, FAR)
+    sequence = [cycle(), cycle(write=(first, [1] * BITS)),
+                cycle(write=(second, [0] * BITS), read=first), cycle(read=second), cycle()]
     out = header("write", "Write time of a drawn cell",
                  ["* Write time runs from the write wordline crossing 50% of VDD to Q within",
                   "* 10% of its final level. Each write must also complete before its",
                   "* wordline falls through 50% of VDD and read back."])
     out += body(sequence, ramp=False)
     out += [RULE, "* Stored data", RULE]
-    out += [state_ic(word, FAR, 1 if word == 1 else 0) for word in range(WORDS)]
+    out += [state_ic(word, FAR, 1 if word == second else 0) for word in range(WORDS)]
     out += [state_ic(FAR, bit, 0) for bit in range(BITS - 1)]
     out.append("")
     out += control_start(["v(xmacro.wwl0)", "v(xmacro.wwl1)", f"v({one}q)", f"v({one}qb1)",
@@ -436,9 +437,9 @@ def column():
     ones = [1] * BITS
     zeros = [0] * BITS
     sequence = [cycle(),
-                cycle(write=(0, ones)), cycle(), cycle(read=0),
-                cycle(write=(0, zeros)), cycle(), cycle(read=0), cycle()]
-    far = macro_cell(0, FAR)
+                cycle(write=(DRAWN_WORD, ones)), cycle(), cycle(read=DRAWN_WORD),
+                cycle(write=(DRAWN_WORD, zeros)), cycle(), cycle(read=DRAWN_WORD), cycle()]
+    far = macro_cell(DRAWN_WORD, FAR)
     so = SENSE_OUTPUT
     out = header("column", "Write, hold and read of a drawn cell",
                  ["* Rows 1 to 15 of column 15 store 0, so 15 read devices leak on RBL15."])

@@ -11,14 +11,15 @@ range is visited by a write within a few millivolts.
 
 from pathlib import Path
 
-from stimulus import EDGE_PS, DOUT_LOAD_FF, FALL, RISE, RULE, SOURCE_OHM, period_expression
+from stimulus import (DRAWN_WORD, EDGE_PS, DOUT_LOAD_FF, FALL, RISE, RULE, SOURCE_OHM,
+                      period_expression)
 
 HERE = Path(__file__).resolve().parent
 
 ROW = "xrow.xpath."
-DRAWN_CELL = ROW + "xcolumn15.xslice.xcell0_"
+DRAWN_CELL = ROW + f"xcolumn15.xslice.xcell{DRAWN_WORD}_"
 RAIL = "xrow.vb"
-WORDLINE = ROW + "wwl0"
+WORDLINE = ROW + f"wwl{DRAWN_WORD}"
 
 # A write completes when Q is within 10% of VDD of its written level by
 # 8 ns after WWL0 crosses half of VDD, and still there at the end of the
@@ -69,9 +70,10 @@ def deck():
            " {2*period})",
            "bdin din_src 0 v=v(din_shape)*v(vdd)",
            f"rdin din_src din {SOURCE_OHM}",
-           "* Every cycle writes word 0.",
+           f"* Every cycle writes word {DRAWN_WORD}.",
            f"rwe vdd we {SOURCE_OHM}",
-           *(f"rwa{bit} 0 wa{bit} {SOURCE_OHM}" for bit in range(4)),
+           *(f"rwa{bit} {'vdd' if DRAWN_WORD >> bit & 1 else 0} wa{bit} {SOURCE_OHM}"
+             for bit in range(4)),
            "",
            RULE, "* Write row", RULE,
            "xrow clk wa0 wa1 wa2 wa3 we din dout vdd 0 illum_write_row",

@@ -47,6 +47,10 @@ def cell_ic(prefix, value):
 SLICE_ROWS = 4
 SLICE = "xmacro.xcolumn15.xslice."
 
+# The write, column, ramp and model benches write this word, a drawn cell,
+# because it writes more slowly than a schematic one.
+DRAWN_WORD = 0
+
 
 def macro_cell(word, bit):
     """Net-name prefix of a transistor cell of the macro, column 15 or row 15."""

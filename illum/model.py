@@ -13,7 +13,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
 
-from stimulus import (BITS, DOUT_LOAD_FF, FAR, RULE, WORDS, cell_ic,  # noqa: E402
+from stimulus import (BITS, DOUT_LOAD_FF, DRAWN_WORD, FAR, RULE, WORDS, cell_ic,  # noqa: E402
                       cycle_pwl, macro_cell, macro_instance, period_ns, pin_sources, source)
 
 MODEL_SV = ROOT / "model" / "illum_rf16x16.sv"
@@ -584,7 +584,6 @@ def leakage_deck(header, netlist):
 # Write of 1 into word 0 of column 15, a drawn cell of the extracted slice
 # ---------------------------------------------------------------------------
 
-DRAWN_WORD = 0
 WRITE_CYCLES = [cycle(), cycle(we=1, wa=DRAWN_WORD, din=0xFFFF), cycle()]
 
 
