@@ -15,10 +15,11 @@ LEAKAGE  := benches/leakage.sp
 SLICE    := benches/slice_read.sp
 RAMP     := benches/ramp.sp
 NEED     := benches/need.sp
+RETENTION := benches/retention.sp
 
 .PHONY: all sim test pytest signoff vth plots datasheet-plots layout crossings need clean
 
-all: $(NETLISTS) $(DECKS) $(STRIKE) $(KEEPER) $(LEAKAGE) $(SLICE) $(RAMP) $(NEED)
+all: $(NETLISTS) $(DECKS) $(STRIKE) $(KEEPER) $(LEAKAGE) $(SLICE) $(RAMP) $(NEED) $(RETENTION)
 
 # ---------------------------------------------------------------------------
 # Generated netlists and decks
@@ -46,6 +47,9 @@ $(RAMP): benches/ramp_deck.py benches/stimulus.py
 
 $(NEED): benches/need_deck.py benches/stimulus.py
 	$(PYTHON) benches/need_deck.py
+
+$(RETENTION): benches/retention_deck.py benches/stimulus.py
+	$(PYTHON) benches/retention_deck.py
 
 # ---------------------------------------------------------------------------
 # Macro at typical, with what was written and read

@@ -24,10 +24,14 @@ XN4 Q   QB2 VSS VSS sg13_lv_nmos w=0.15u l=0.13u as=0.045p ad=0.045p ps=0.9u pd=
 * both PMOS are narrow. Both leak in every stored 1 with A at VDD, so they
 * are as long as the drawn pitch allows, 0.27 um, where they leak about
 * half as much as at 0.18 um.
+* In a held 1, B drains to about 0.1 V and N1 and N2 hold QB1 and QB2 only
+* by subthreshold current against P1 and P2, so they are 0.3 um wide. That
+* halves their threshold spread and, through the narrow-width effect of
+* this PDK, leaks less at fast_hot than 0.15 um.
 XP1 QB1 A   VDD VDD sg13_lv_pmos w=0.15u l=0.27u as=0.045p ad=0.045p ps=0.9u pd=0.9u
-XN1 QB1 B   VSS VSS sg13_lv_nmos w=0.15u l=0.13u as=0.045p ad=0.045p ps=0.9u pd=0.9u
+XN1 QB1 B   VSS VSS sg13_lv_nmos w=0.30u l=0.13u as=0.090p ad=0.090p ps=1.2u pd=1.2u
 XP2 QB2 A   VDD VDD sg13_lv_pmos w=0.15u l=0.27u as=0.045p ad=0.045p ps=0.9u pd=0.9u
-XN2 QB2 B   VSS VSS sg13_lv_nmos w=0.15u l=0.13u as=0.045p ad=0.045p ps=0.9u pd=0.9u
+XN2 QB2 B   VSS VSS sg13_lv_nmos w=0.30u l=0.13u as=0.090p ad=0.090p ps=1.2u pd=1.2u
 
 * ---------------------------------------------------------------------------
 * Weak feedback to A and B
