@@ -178,16 +178,16 @@ Corner     Setup  Hold   CLK to DOUT,       CLK to    Read    Write     Write
                                             read of   (ns)    (ns)      (ns)
                                             1 (ns)
 =========  =====  =====  =================  ========  ======  ========  ========
-typical    0.62   1.47   3.79 (3.87)        3.21      1.41    2.63      0.60
-slow_cold  1.20   3.95   10.14 (10.27)      8.45      3.74    6.06      1.77
-slow_hot   1.37   3.68   9.48 (9.64)        7.87      3.61    7.46      1.67
-fast_hot   0.58   1.17   2.95 (3.02)        2.54      1.10    1.05      0.51
-sf_cold    0.95   2.97   7.85 (7.95)        6.51      2.91    4.53      1.35
+typical    0.62   1.47   3.79 (3.87)        3.21      1.41    2.65      0.60
+slow_cold  1.20   3.95   10.14 (10.27)      8.45      3.74    5.97      1.78
+slow_hot   1.37   3.68   9.48 (9.64)        7.87      3.61    7.21      1.68
+fast_hot   0.58   1.17   2.95 (3.02)        2.54      1.10    1.09      0.52
+sf_cold    0.95   2.97   7.85 (7.95)        6.51      2.91    4.49      1.36
 =========  =====  =====  =================  ========  ======  ========  ========
 
 Setup and hold come from the model bench (run M) and the read columns from
 the read bench (run R), with the extracted slice in column 15. The write
-columns come from the write bench (run D) and are of word 0 (write of 1)
+columns come from the write bench (run H) and are of word 0 (write of 1)
 and word 1 (write of 0), drawn cells of the extracted slice. The clock to DOUT of a read of 0 is
 given alone and, in parentheses, while a 1 is written into another row of
 the same column, which is the slower case. Read access is the worst of the
@@ -232,22 +232,24 @@ periphery (precharge, sense stage and write driver) over 16 bits and the
 shared periphery (clock buffer, both decoders and the bootstrap) over 256
 bits. The read energy is the VDD energy of the second of two reads of a word
 that discharges all 16 bitlines, from its rising edge to the next one, with
-the clock buffer counted. The table gives both at every corner (run E).
+the clock buffer counted. The table gives both at every corner, the leakage
+from run H and the read energy from run E. At slow_cold the leakage bench
+finds no operating point on the current periphery, so that row is of run E.
 
 =========  ==============  =======  ========  ========  =======  ======
 Corner     Worst pattern   Cells    Column    Shared    Per bit  Read
                            (nA)     (nA)      (nA)      (nA)     (pJ)
 =========  ==============  =======  ========  ========  =======  ======
-typical    all 0           0.157    0.0107    0.0147    0.183    1.81
+typical    all 0           0.162    0.0107    0.0164    0.189    1.81
 slow_cold  all 1           0.0023   0.00024   0.00048   0.0031   0.95
-slow_hot   all 0           0.200    0.0622    0.0637    0.326    1.00
-fast_hot   one 1 among 0s  7.57     0.768     0.955     9.29     2.36
-sf_cold    all 1           0.0091   0.00091   0.0021    0.0121   0.98
+slow_hot   all 0           0.228    0.0622    0.112     0.402    1.00
+fast_hot   alternating     7.39     0.767     1.47      9.62     2.36
+sf_cold    all 1           0.0084   0.00091   0.0022    0.0116   0.98
 =========  ==============  =======  ========  ========  =======  ======
 
 The leakage is from schematic blocks and the read energy from the macro
 with the extracted slice. The leakage limit of 10 nA applies at fast_hot,
-where the macro leaks 9.29 nA per bit. The 2 pJ limit on read energy
+where the macro leaks 9.62 nA per bit. The 2 pJ limit on read energy
 applies at typical, where a read takes 1.81 pJ. At fast_hot, 1.32 V, a read
 takes 2.36 pJ, which no row judges.
 
@@ -372,8 +374,30 @@ The mismatch run writes, holds and reads both values in word 0 of column
 storing 0. It runs 30 fixed-seed samples at slow_cold and 30 at slow_hot,
 on the extracted slice, at ngspice's default relative tolerance (1e-3),
 which halves their time. All 60 samples write, hold and read both values,
-with a sense margin of at least 401 mV at slow_cold and 425 mV at slow_hot
-(run D).
+with a sense margin of at least 402 mV at slow_cold and 424 mV at slow_hot
+(run H).
+
+The retention bench holds 16 drawn cells of each value, in four copies of
+the extracted slice, for 1 s in each of 30 fixed-seed samples at slow_cold
+and slow_hot. Each cell is written first, and then a stored 1 sees its
+write and read bitlines at 0 V, the level that writes of 0 into other
+words leave, and a stored 0 sees both at VDD. No held value is lost (run
+H). The table gives the levels of the held nodes at the end of the run,
+the worst over all cells and samples.
+
+==============================  ============  ============
+Level                           slow_cold     slow_hot
+==============================  ============  ============
+Highest QB1 or QB2, held 1      344 mV        147 mV
+Lowest QB1 or QB2, held 0       721 mV        687 mV
+Lowest B, held 1                156 mV        73 mV
+Highest A, held 0               696 mV        832 mV
+==============================  ============  ============
+
+A held 1 keeps QB1 and QB2 low only by the subthreshold current of N1 and
+N2, whose gate B rests near 0.1 V at 125 C, and at -40 C the gate current
+of P3, P4 and P5 lifts them further. Q stays within 10% of its rail in
+every cell (Retention of a held 1 under mismatch).
 
 The supply ramp from 0.95 to 1.10 V at slow_cold, where the kick slope is
 chosen, runs over 30 samples as well. Its rail stays at or below 1.627 V,
@@ -577,7 +601,8 @@ a source follower, so at 0.9 V and -40 C B stopped near 0.27 V against a
 the minimum-length cell closed both the write and the leakage row. The cell
 therefore keeps N1, N2, N6, N7 and N8 at minimum length, makes N5 and P5
 long and narrow so that they lose the write fight, makes P3 and P4 0.5 um
-long and P1 and P2 0.27 um long against their leakage, and raises the write
+long and P1 and P2 0.27 um long against their leakage, makes N1 and N2
+0.3 um wide so that they hold QB of a held 1 over mismatch, and raises the write
 wordline above VDD with a bootstrap that stays under 1.65 V. The device
 sizes and their reasons are beside each device in the cell's netlist.
 
@@ -644,6 +669,11 @@ D      ``signoff sim signoff/illum.toml write --corner
        slow_cold,slow_hot --samples 30`` and ``ramp --corner slow_cold
        --samples 30 --at ramp_from=0.95 --at ramp_to=1.10 --at cycles=6``;
        all write word 0 of column 15, a drawn cell
+H      ``signoff sim signoff/illum.toml retention --corner
+       slow_cold,slow_hot --samples 30``, ``write`` at the corners and
+       supplies of run D, ``column --corner slow_cold,slow_hot --samples
+       30``, ``leakage`` at every corner but slow_cold and ``signoff run
+       signoff/slice.toml`` (SIGNOFF PASS), at commit 716e37f
 U      ``signoff sim signoff/illum.toml strike --corner typical`` at commit
        8b99052
 E      ``signoff sim signoff/illum.toml leakage energy`` at the five corners

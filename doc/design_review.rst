@@ -293,6 +293,12 @@ was done and where it stands.
      - Benches write a drawn cell at each supply's cycle; wordline
        rerouted, faster slow kick, withheld kick holds VB, cycle 20/14 ns.
      - met: 0 of 40 runs, commit 835872f
+   * - 6
+     - A held 1 was lost at slow_hot over mismatch, its write bitline at
+       0 V.
+     - Retention bench, 960 drawn cells per corner for 1 s; N1 and N2
+       0.3 um wide.
+     - met: 0 lost at both corners, commit 716e37f
 
 4 Findings of the supply-range review
 -------------------------------------

@@ -80,6 +80,7 @@ extracted slice, "Sch." one from schematics alone. The runs are these:
 | B | `signoff sim signoff/illum.toml bist` and `bist_flow` with the controller and its flow as committed in de31192, on commit 8b99052 |
 | R | `signoff sim signoff/illum.toml ramp`, `write`, `leakage` and `column` at the corners named, and `signoff sim crossings/crossings.toml ramp` at the crossings, on commits ae2218f and 3b20ff2, and the 100-cycle ramp of the committed cell (commit 2fd936f with the ramp bench's budget of 516a131); each figure names its commit, and the builds are named in the design note on the write-wordline rail, sections 3.2 to 3.5 |
 | D | `signoff sim signoff/illum.toml write --corner slow_cold,slow_hot,typical,sf_cold,fast_hot --at vdd=0.9,1.0,1.05,1.1,1.15,1.2,1.25,1.32 -j 3` and `signoff sim signoff/illum.toml ramp --corner slow_cold,slow_hot,typical,fast_hot,sf_cold --samples 0 -j 5` at commit 835872f, with the mismatch runs `signoff sim signoff/illum.toml column --corner slow_cold,slow_hot --samples 30` and `signoff sim signoff/illum.toml ramp --corner slow_cold --samples 30 --at ramp_from=0.95 --at ramp_to=1.10 --at cycles=6`; all write word 0 of column 15, a drawn cell of the extracted slice |
+| H | `signoff sim signoff/illum.toml retention --corner slow_cold,slow_hot --samples 30`, `write` at the five corners and the eight supplies of run D, `column --corner slow_cold,slow_hot --samples 30`, `leakage` at typical, slow_hot, fast_hot and sf_cold (at slow_cold it finds no operating point), and `signoff run signoff/slice.toml` (SIGNOFF PASS), at commit 716e37f |
 | X | `signoff sim signoff/illum.toml read --corner slow_cold,slow_hot --schematic` on a scratch copy of commit e8cb970 whose decks name the slice's nets hierarchically, as its schematic does (the committed decks name them as extraction flattens them); the slice's schematic carries no wire load over its four rows, which its extraction holds |
 
 The first table holds the specification's rows and the project's own, with
@@ -90,18 +91,19 @@ the corner at which each figure is worst.
 | Function, typical | 0 bits | 0 of 94 checks | typical | A | Ext. | met |
 | Function, every corner | 0 bits | 0 at every corner | all five | A | Ext. | met |
 | Read access, worst of three reads | at most 8 ns | 3.74 ns (3.61 at slow_hot) | slow_cold | A | Ext. | met |
-| Write, WWL to Q within 10% | at most 8 ns | 7.46 ns (6.06 at slow_cold), word 0, a drawn cell | slow_hot | D | Ext. | met |
+| Write, WWL to Q within 10% | at most 8 ns | 7.21 ns (5.97 at slow_cold), word 0, a drawn cell | slow_hot | H | Ext. | met |
 | Strike upsets, 50 fC | 0 flips | 9 of 32 | every corner | A | Sch. | pending |
 | Strike recovery | at most 20 ns | never (5000 ns window) | every corner | A | Sch. | pending |
-| Mismatch, 30 samples each | 0 bits | 0 in all 60 samples, word 0, a drawn cell | slow_cold, slow_hot | D | Ext. | met |
+| Mismatch, 30 samples each | 0 bits | 0 in all 60 samples, word 0, a drawn cell | slow_cold, slow_hot | H | Ext. | met |
 | Keeper, DOUT changes | 0 edges | 0 | fast_hot | K | Ext. | met |
 | Keeper, RBL above trip | at least 100 mV | 631 mV | fast_hot | K | Ext. | met |
-| Leakage per bit | at most 10 nA | 9.80 nA, leakage bench, commit 3b20ff2 | fast_hot | R | Sch. | met |
+| Leakage per bit | at most 10 nA | 9.62 nA, leakage bench, commit 716e37f | fast_hot | H | Sch. | met |
 | Read energy, 16 bits | at most 2 pJ | 1.81 pJ | typical | A | Ext. | met |
 | Critical charge ratio (stretch) | at least 2 | 4.64 | fast_hot | A | Sch. | met |
 | Function at 0.8 V (stretch) | 0 bits | 47 | slow_cold | A | Ext. | missed |
 | Held DOUT after RE low (project) | 0 bits | 0 | every corner | A | Ext. | met |
-| Writes into drawn cells at the stated cycle, 0.9 to 1.32 V (project) | 0 | 0 in 40 runs | five corners | D | Ext. | met |
+| Writes into drawn cells at the stated cycle, 0.9 to 1.32 V (project) | 0 | 0 in 40 runs | five corners | H | Ext. | met |
+| Held values lost over 1 s, 16 drawn cells of each value in 30 samples (project) | 0 bits | 0 of 960 at each corner | slow_cold, slow_hot | H | Ext. | met |
 | Rail peak over the supply ramp, 0.9 to 1.32 V (project) | at most 1.65 V | 1.629 V on the 100-cycle ramp of the committed cell; 1.697 V at the crossing ss_cold_fast_passives (commit ae2218f, before the drawn-cell fix) | slow_cold | D, R | Ext. | met at the five corners; crossing pending |
 | Failed writes over the supply ramp (project) | 0 | 0 on the 100-cycle ramp of the committed cell at the five corners; 1 at the crossing fs_cold_low (commit ae2218f, before the drawn-cell fix) | every corner | D, R | Ext. | met at the five corners; crossing pending |
 | Rail peak over 30 mismatch samples, 0.95 to 1.10 V (project) | at most 1.65 V | 1.627 V (sample 22) | slow_cold | D | Ext. | met |
