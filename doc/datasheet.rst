@@ -401,9 +401,9 @@ every cell (Retention of a held 1 under mismatch).
 
 The supply ramp from 0.95 to 1.10 V at slow_cold, where the kick slope is
 chosen, runs over 30 samples as well. Its rail stays at or below 1.627 V,
-and 5 samples miss a write of 1 into word 0 by the 8 ns of the write-time
-row just above the hand-over to the slow kick (1.006 V, and in one sample
-also 1.056 V), which stays open (run D).
+and 4 samples miss a write of 1 into word 0 by the 8 ns of the write-time
+row just above the hand-over to the slow kick, each at 1.006 V, which stays
+open (run H).
 
 7 Drawn slice
 -------------
@@ -673,7 +673,8 @@ H      ``signoff sim signoff/illum.toml retention --corner
        slow_cold,slow_hot --samples 30``, ``write`` at the corners and
        supplies of run D, ``column --corner slow_cold,slow_hot --samples
        30``, ``leakage`` at every corner but slow_cold and ``signoff run
-       signoff/slice.toml`` (SIGNOFF PASS), at commit 716e37f
+       signoff/slice.toml`` (SIGNOFF PASS), at commit 716e37f, and the
+       clean-clone CI run of commit 303e595 for the mismatch ramp
 U      ``signoff sim signoff/illum.toml strike --corner typical`` at commit
        8b99052
 E      ``signoff sim signoff/illum.toml leakage energy`` at the five corners

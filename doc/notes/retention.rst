@@ -113,3 +113,11 @@ nominal run does not do. The bench therefore starts with a 5 ns power-up,
 writes the cells with the write wordline at 1.5 V, keeps the sense stage
 and its latch enabled on the forced read bitline, and runs with a current
 tolerance of 1 fA. With these, every sample at both corners completes.
+
+The critical-charge command solves its bare cells at an operating point
+selected by nodesets. With the wider N1 and N2, that point at slow_cold
+took more than the default 100 iterations, and the gmin stepping that
+ngspice fell back on settled the stored 1 in its other state, so the
+stretch row was not measured there (clean-clone CI of commit 303e595).
+Its deck now allows 1000 iterations, and the ratio at slow_cold is 20.1
+(``signoff sim signoff/illum.toml qcrit --corner slow_cold``).

@@ -80,7 +80,7 @@ extracted slice, "Sch." one from schematics alone. The runs are these:
 | B | `signoff sim signoff/illum.toml bist` and `bist_flow` with the controller and its flow as committed in de31192, on commit 8b99052 |
 | R | `signoff sim signoff/illum.toml ramp`, `write`, `leakage` and `column` at the corners named, and `signoff sim crossings/crossings.toml ramp` at the crossings, on commits ae2218f and 3b20ff2, and the 100-cycle ramp of the committed cell (commit 2fd936f with the ramp bench's budget of 516a131); each figure names its commit, and the builds are named in the design note on the write-wordline rail, sections 3.2 to 3.5 |
 | D | `signoff sim signoff/illum.toml write --corner slow_cold,slow_hot,typical,sf_cold,fast_hot --at vdd=0.9,1.0,1.05,1.1,1.15,1.2,1.25,1.32 -j 3` and `signoff sim signoff/illum.toml ramp --corner slow_cold,slow_hot,typical,fast_hot,sf_cold --samples 0 -j 5` at commit 835872f, with the mismatch runs `signoff sim signoff/illum.toml column --corner slow_cold,slow_hot --samples 30` and `signoff sim signoff/illum.toml ramp --corner slow_cold --samples 30 --at ramp_from=0.95 --at ramp_to=1.10 --at cycles=6`; all write word 0 of column 15, a drawn cell of the extracted slice |
-| H | `signoff sim signoff/illum.toml retention --corner slow_cold,slow_hot --samples 30`, `write` at the five corners and the eight supplies of run D, `column --corner slow_cold,slow_hot --samples 30`, `leakage` at typical, slow_hot, fast_hot and sf_cold (at slow_cold it finds no operating point), and `signoff run signoff/slice.toml` (SIGNOFF PASS), at commit 716e37f |
+| H | `signoff sim signoff/illum.toml retention --corner slow_cold,slow_hot --samples 30`, `write` at the five corners and the eight supplies of run D, `column --corner slow_cold,slow_hot --samples 30`, `leakage` at typical, slow_hot, fast_hot and sf_cold (at slow_cold it finds no operating point), and `signoff run signoff/slice.toml` (SIGNOFF PASS), at commit 716e37f, and the clean-clone CI run of commit 303e595 (`.ci/run` with an empty HOME: illum SIGNOFF OPEN on the pending list, slice SIGNOFF PASS) for the ramp rows |
 | X | `signoff sim signoff/illum.toml read --corner slow_cold,slow_hot --schematic` on a scratch copy of commit e8cb970 whose decks name the slice's nets hierarchically, as its schematic does (the committed decks name them as extraction flattens them); the slice's schematic carries no wire load over its four rows, which its extraction holds |
 
 The first table holds the specification's rows and the project's own, with
@@ -107,7 +107,7 @@ the corner at which each figure is worst.
 | Rail peak over the supply ramp, 0.9 to 1.32 V (project) | at most 1.65 V | 1.629 V on the 100-cycle ramp of the committed cell; 1.697 V at the crossing ss_cold_fast_passives (commit ae2218f, before the drawn-cell fix) | slow_cold | D, R | Ext. | met at the five corners; crossing pending |
 | Failed writes over the supply ramp (project) | 0 | 0 on the 100-cycle ramp of the committed cell at the five corners; 1 at the crossing fs_cold_low (commit ae2218f, before the drawn-cell fix) | every corner | D, R | Ext. | met at the five corners; crossing pending |
 | Rail peak over 30 mismatch samples, 0.95 to 1.10 V (project) | at most 1.65 V | 1.627 V (sample 22) | slow_cold | D | Ext. | met |
-| Failed writes over 30 mismatch samples (project) | 0 | 6 writes in 5 samples, at 1.006 V and one at 1.056 V | slow_cold | D | Ext. | pending |
+| Failed writes over 30 mismatch samples (project) | 0 | 4 writes in 4 samples, all at 1.006 V | slow_cold | H | Ext. | pending |
 | Read access at sf_cold (project) | at most 8 ns | 2.91 ns | sf_cold | A | Ext. | met |
 | Slice read access (slice configuration) | at most 8 ns | 3.40 ns (3.31 at slow_hot) | slow_cold | S | Ext. | met |
 | Model agreement | at most 15% | 9.22% (read of 0) | typical | M | model against Ext. | met |
